@@ -1,9 +1,9 @@
 Kaistep sampling front end: start from empty bootstrap capacitors, tracking error and power-down current
 
 * UNIT CAPACITORS
-* Each group is built from separate 2 um x 2 um kit units, as in the array.
+* Each group is built from separate 2.21 um x 2.21 um kit units, as in the array.
 .subckt units1 top bot
-xc top bot sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc top bot sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 .ends
 .subckt units2 top bot
 x1 top bot units1

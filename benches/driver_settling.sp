@@ -1,11 +1,11 @@
 Kaistep driver: settling of every group to 0.25 LSB, and power-down leakage
 
 * UNIT CAPACITORS
-* Each group is built from separate 2 um x 2 um kit units, as in the array. The top plates are
+* Each group is built from separate 2.21 um x 2.21 um kit units, as in the array. The top plates are
 * grounded, which loads each driver with its whole group and so overstates the array's load
 * (there the group sits in series with the rest of the side).
 .subckt units1 top bot
-xc top bot sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc top bot sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 .ends
 .subckt units2 top bot
 x1 top bot units1

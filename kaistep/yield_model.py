@@ -18,7 +18,7 @@ MIM_MISMATCH = {
     "sky130_fd_pr": (2.8e-2, -0.025),
 }
 
-UNIT_SIDE_UM = 2.0
+UNIT_SIDE_UM = 2.21
 
 
 def _check(bits, enob_min):

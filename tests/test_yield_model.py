@@ -32,9 +32,9 @@ def test_enob_definition():
 def test_unit_sizing():
     combined, fd_pr = size_unit()
     assert combined.sigma_allowed == pytest.approx(0.0258, abs=5e-5)
-    assert fd_pr.sigma == pytest.approx(0.028 / 1.975)
-    assert combined.sigma == pytest.approx(0.0047 / 2.15)
-    assert fd_pr.margin == pytest.approx(0.0258 / 0.01418, rel=2e-3)
+    assert fd_pr.sigma == pytest.approx(0.028 / 2.185)
+    assert combined.sigma == pytest.approx(0.0047 / 2.36)
+    assert fd_pr.margin == pytest.approx(0.0258 / 0.012815, rel=2e-3)
     assert fd_pr.smallest_side_um == pytest.approx(2.8 / 2.58 + 0.025, abs=2e-3)
     assert unit_sigma("sky130_fd_pr", fd_pr.smallest_side_um, fd_pr.smallest_side_um) == pytest.approx(
         fd_pr.sigma_allowed)
