@@ -1,6 +1,7 @@
 """Recovers the four MSB weights through test mode and holds them to the DAC's capacitances."""
 import os
 import re
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -9,31 +10,62 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kaistep.converter import LSB, Converter, signoff_paths  # noqa: E402
 from kaistep.weights import computed, recover, search, weight_error, window_margin  # noqa: E402
 
-# The kit's MIM area grows by this on each side of the drawn unit (sw_cap_mim_dw).
-MIM_GROWTH_UM = 0.15
-GROUPS = [str(bit) for bit in range(8, -1, -1)] + ["D"]
+GROUPS = [str(bit) for bit in range(8, -1, -1)] + ["d"]
+CAPACITANCE_DECK = Path(__file__).resolve().parent / "dac_array.sp"
 
 
-def dac_capacitances(netlist):
-    """Each side's ten bottom-plate groups, MSB first and the dummy last, as MIM areas."""
-    text = Path(netlist).read_text()
-    body = re.search(r"(?ims)^\.subckt\s+kaistep_dac\b(.*?)^\.ends", text)
-    if not body:
-        raise RuntimeError(f"{netlist} holds no kaistep_dac")
-    sides = {"P": dict.fromkeys(GROUPS, 0.0), "N": dict.fromkeys(GROUPS, 0.0)}
-    for top, bottom, width, length in re.findall(
-            r"(?im)^x\S+\s+(TOP[PN])\s+B([PN][0-8D])\s+sky130_fd_pr__cap_mim_m3_1\s+W=(\S+)\s+L=(\S+)", body[1]):
-        side, group = bottom[0].upper(), bottom[1:].upper()
-        if top[-1].upper() != side:
-            raise RuntimeError(f"a unit of B{bottom} sits on {top}")
-        sides[side][group] += (float(width) + MIM_GROWTH_UM) * (float(length) + MIM_GROWTH_UM)
-    return [[sides[side][group] for group in GROUPS] for side in ("P", "N")]
+def parse_capacitances(log):
+    """Each side's ten groups (fF), MSB first and the dummy last, from the deck's log.
+
+    Returns the capacitances to the group's own top plate and to the other side's, each as
+    [P side, N side].
+    """
+    found = {}
+    for kind, side, group, value in re.findall(r"(?m)^(cap|cross)_([pn])([0-8d])_ff\s*=\s*(\S+)", log):
+        if (kind, side, group) in found:
+            raise RuntimeError(f"{kind}_{side}{group}_ff is printed twice")
+        found[kind, side, group] = float(value)
+    missing = [f"{kind}_{side}{group}_ff" for kind in ("cap", "cross") for side in "pn" for group in GROUPS
+               if (kind, side, group) not in found]
+    if missing:
+        raise RuntimeError(f"the capacitance deck printed no {', '.join(missing)}")
+    return [[[found[kind, side, group] for group in GROUPS] for side in "pn"] for kind in ("cap", "cross")]
+
+
+def dac_capacitances(header, netlist, folder):
+    """Capacitances of every group of the array in `netlist`, MIM and wiring together.
+
+    The array's own deck (benches/dac_array.sp) is run again on the same header and netlist.
+    """
+    body = CAPACITANCE_DECK.read_text().split("\n", 1)
+    deck = Path(folder) / "dac_capacitance.sp"
+    deck.write_text(f"{body[0]}\n.include {header}\n.include {netlist}\n{body[1]}")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
+    (Path(folder) / "dac_capacitance.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or re.search(r"(?im)^\s*error", run.stdout + run.stderr):
+        raise RuntimeError(f"the capacitance deck failed (exit {run.returncode}), see dac_capacitance.log")
+    return parse_capacitances(run.stdout)
+
+
+def switched(own, cross):
+    """Each top plate's share of every group, [TOPP, TOPN]: its own side's capacitance less the other's.
+
+    Both sides of a group switch together in opposite directions, so the other side's bottom
+    plate coupling to a top plate subtracts from the group's weight there. cross[0] holds the
+    P groups' coupling to TOPN and cross[1] the N groups' coupling to TOPP.
+    """
+    return [[mine - other for mine, other in zip(own[0], cross[1])],
+            [mine - other for mine, other in zip(own[1], cross[0])]]
 
 
 def main():
     header, netlist, folder = signoff_paths()
     vdd, vcm = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCM"])
-    expected = computed(dac_capacitances(netlist))
+    own, cross = dac_capacitances(header, netlist, folder)
+    expected = computed(switched(own, cross))
+    for side, mine, other in zip("PN", own, cross):
+        print(f"{side} groups to own top plate (fF): " + " ".join(f"{value:.2f}" for value in mine))
+        print(f"{side} groups to other top plate (fF): " + " ".join(f"{value:.3f}" for value in other))
 
     started = time.process_time()
     converter = Converter(header, netlist, folder, vdd, vcm, conversions=100)

@@ -100,11 +100,14 @@ class Converter:
         return code
 
     def decide(self, vd, force):
-        """A test-mode conversion with FORCE = force; returns the first comparison's decision (DEC)."""
+        """A test-mode conversion with FORCE = force; returns the last comparison's decision (DEC).
+
+        DEC is read after cycle 14, nine cycles after every group moved at once, because the
+        first decision comes before the slow corner's array has settled.
+        """
         self._apply(vd, True, force)
-        self._run_to(self._start(self.index) + 6 * PERIOD + 20e-9)
-        decision = self._logic("v(dec)")
         self._run_to(self._start(self.index) + 15 * PERIOD + 20e-9)
+        decision = self._logic("v(dec)")
         self.index += 1
         self.conversions += 1
         return decision

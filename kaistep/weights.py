@@ -15,7 +15,7 @@ PAIRS = tuple((1 << (8 - k), (1 << (8 - k)) - 1) for k in range(MSB_GROUPS))
 FORCES = tuple(force for pair in PAIRS for force in pair)
 
 OFFSET_FORCE = 256
-OFFSET_SPAN = 64.0                # LSB either side of the ideal threshold
+OFFSET_SPAN = 16.0                # LSB either side of the ideal threshold, 10 offset sigmas
 WINDOW = 4.0
 RESOLUTION = 0.1
 

@@ -1,10 +1,13 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from kaistep.weights import (FORCES, LSB_VOLTS, SearchError, bisect, computed, ideal_threshold, recover,
                              search, weight_error, window_margin)
+
+ROOT = Path(__file__).resolve().parents[1]
 
 IDEAL_SIDE = [256, 128, 64, 32, 16, 8, 4, 2, 1, 1]
 FAULTED_SIDE = [256, 128, 63, 32, 16, 8, 4, 2, 1, 2]
@@ -151,3 +154,32 @@ def test_garbled_capacitances_fail():
 def test_garbled_decisions_fail(answer):
     with pytest.raises(ValueError):
         search(lambda vd, force: answer)
+
+
+# CAPACITANCE DECK
+def _bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("weights_bench", ROOT / "benches" / "weights.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_capacitance_log_and_cross_terms():
+    bench = _bench()
+    lines = []
+    for side in "pn":
+        for group, units in zip("876543210d", (256, 128, 64, 32, 16, 8, 4, 2, 1, 1)):
+            lines.append(f"cap_{side}{group}_ff = {units * 11.0:e}")
+            lines.append(f"cross_{side}{group}_ff = {0.5 if group == '0' else 0.0:e}")
+    own, cross = bench.parse_capacitances("\n".join(lines))
+    assert own[0][0] == pytest.approx(2816.0) and cross[1][8] == pytest.approx(0.5)
+    weights = computed(bench.switched(own, cross))
+    assert weights[0] == pytest.approx(1024 * 2816 / (5632 - 0.5))
+    assert weights[8] == pytest.approx(1024 * 10.5 / (5632 - 0.5))
+
+
+def test_capacitance_log_with_a_group_missing_fails():
+    bench = _bench()
+    with pytest.raises(RuntimeError, match="cross_nd_ff"):
+        bench.parse_capacitances("cap_p8_ff = 1.0\n")
