@@ -1,21 +1,24 @@
 Kaistep comparator noise at mid-integration bias
 
 * Default (Sparse) solver, because KLU breaks .noise.
-.options reltol=1e-4 sparse
+* The .noise analysis solves its operating point again, and at ff, 1.98 V and -20 C that took
+* more than the default 100 iterations.
+.options reltol=1e-4 sparse itl1=1000
 
 vdda vdda 0 {vdd}
 
 * FREE-RUNNING COPY
 * Equal inputs on the DAC top plates. The clock starts high, so the operating point is the
-* reset state, and the first evaluation gives the integration time and bias.
+* reset state, and the first evaluation gives the integration time and bias. Each plate carries
+* 5.70 pF, the drawn MIM figure of 512 units of 2.21 um, until the extracted array is in.
 vclk clk_src 0 pulse({vdd} 0 10n 0.5n 0.5n 62n 62.5n)
 rclk clk_src clk 50
 vfreep free_srcp 0 {vcm}
 vfreen free_srcn 0 {vcm}
 rfreep free_srcp free_inp 1k
 rfreen free_srcn free_inn 1k
-cfreep free_inp 0 4.73p
-cfreen free_inn 0 4.73p
+cfreep free_inp 0 5.70p
+cfreen free_inn 0 5.70p
 xfree vdda 0 clk vdda free_inp free_inn free_outp free_outn kaistep_comparator
 cfreeoutp free_outp 0 10f
 cfreeoutn free_outn 0 10f

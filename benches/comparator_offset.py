@@ -6,6 +6,8 @@ import numpy as np
 
 DATA_NAME = "comparator_offset.txt"
 MIN_DECISIONS = 100
+RANGE = 0.100  # the ramp must reach this far on each side (V)
+STEP_MAX = 0.75e-3  # coarsest decision step allowed at the transition (V)
 
 
 class OffsetError(Exception):
@@ -49,9 +51,12 @@ def decisions(clock, vin, vout):
 
 
 def offset(inputs, outputs):
-    """Differential input (V) at which OUTP turns high on a rising ramp."""
+    """Differential input (V) at which OUTP turns high on a rising ramp, and the step there."""
     if np.any(np.diff(inputs) <= 0):
         raise OffsetError("input ramp is not rising")
+    if inputs[0] > -RANGE or inputs[-1] < RANGE:
+        raise OffsetError(f"ramp spans {inputs[0] * 1e3:.2f} to {inputs[-1] * 1e3:.2f} mV, "
+                          f"short of +-{RANGE * 1e3:.0f} mV")
     changes = np.flatnonzero(outputs[1:] != outputs[:-1])
     if len(changes) == 0:
         raise OffsetError("ramp does not contain the transition "
@@ -60,17 +65,22 @@ def offset(inputs, outputs):
     if len(changes) > 1 or outputs[0]:
         raise OffsetError(f"decisions are not a single low-to-high step ({len(changes)} changes)")
     k = changes[0]
-    return (inputs[k] + inputs[k + 1]) / 2
+    step = inputs[k + 1] - inputs[k]
+    if step > STEP_MAX:
+        raise OffsetError(f"step of {step * 1e3:.3f} mV at the transition, "
+                          f"coarser than {STEP_MAX * 1e3:.2f} mV")
+    return (inputs[k] + inputs[k + 1]) / 2, step
 
 
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        value = offset(*decisions(*read_samples(os.path.join(folder, DATA_NAME))))
+        value, step = offset(*decisions(*read_samples(os.path.join(folder, DATA_NAME))))
     except (OSError, OffsetError) as error:
         print(f"comparator_offset: {error}", file=sys.stderr)
         return 1
     print(f"offset_mv = {value * 1e3:.4f}")
+    print(f"offset_step_mv = {step * 1e3:.4f}")
     return 0
 
 

@@ -12,7 +12,7 @@ spec.loader.exec_module(comparator_offset)
 HEADER = " time            v(clk)          vin             vout           \n"
 
 
-def write_ramp(folder, offset, span=0.096, count=128, vdd=1.8, swap_edges=False):
+def write_ramp(folder, offset, span=0.208, count=288, vdd=1.8, swap_edges=False):
     """Two grid points per decision, as the deck's linearized output: clock fall, then rise."""
     lines = [HEADER]
     step = span / count
@@ -31,22 +31,36 @@ def run(folder, capsys):
     return code, capsys.readouterr()
 
 
-@pytest.mark.parametrize("offset", [3.3e-3, -7.1e-3])
+def figures(text):
+    pairs = (line.split("=") for line in text.splitlines() if "=" in line)
+    return {name.strip(): float(value) for name, value in pairs}
+
+
+@pytest.mark.parametrize("offset", [3.3e-3, -7.1e-3, 0.09, -0.09])
 def test_known_offset_and_sign(tmp_path, capsys, offset):
     write_ramp(tmp_path, offset)
     code, out = run(tmp_path, capsys)
     assert code == 0
-    value = float(out.out.split("=")[1])
+    value = figures(out.out)["offset_mv"]
     assert value == pytest.approx(offset * 1e3, abs=0.4)
 
 
+def test_step_is_printed(tmp_path, capsys):
+    write_ramp(tmp_path, 0.0)
+    code, out = run(tmp_path, capsys)
+    assert code == 0
+    assert figures(out.out)["offset_step_mv"] == pytest.approx(208 / 288, abs=1e-3)
+
+
 def test_swapped_edges_fail(tmp_path, capsys):
+    write_ramp(tmp_path, 3.3e-3)
+    right = figures(run(tmp_path, capsys)[1].out)["offset_mv"]
     write_ramp(tmp_path, 3.3e-3, swap_edges=True)
     code, out = run(tmp_path, capsys)
-    assert code != 0 or abs(float(out.out.split("=")[1]) - 3.3) > 0.4
+    assert code != 0 or abs(figures(out.out)["offset_mv"] - right) > 0.3
 
 
-@pytest.mark.parametrize("offset", [0.06, -0.06])
+@pytest.mark.parametrize("offset", [0.106, -0.106])
 def test_transition_outside_ramp_fails(tmp_path, capsys, offset):
     write_ramp(tmp_path, offset)
     code, out = run(tmp_path, capsys)
@@ -55,10 +69,26 @@ def test_transition_outside_ramp_fails(tmp_path, capsys, offset):
     assert "does not contain the transition" in out.err
 
 
+def test_narrow_ramp_fails(tmp_path, capsys):
+    write_ramp(tmp_path, 3.3e-3, span=0.096, count=128)
+    code, out = run(tmp_path, capsys)
+    assert code == 1
+    assert "offset_mv" not in out.out
+    assert "short of +-100 mV" in out.err
+
+
+def test_coarse_ramp_fails(tmp_path, capsys):
+    write_ramp(tmp_path, 3.3e-3, count=128)
+    code, out = run(tmp_path, capsys)
+    assert code == 1
+    assert "offset_mv" not in out.out
+    assert "coarser than 0.75 mV" in out.err
+
+
 def test_two_transitions_fail():
-    inputs = np.linspace(-0.048, 0.048, 128)
+    inputs = np.linspace(-0.104, 0.104, 288)
     outputs = inputs > 0
-    outputs[100] = False
+    outputs[200] = False
     with pytest.raises(comparator_offset.OffsetError):
         comparator_offset.offset(inputs, outputs)
 
