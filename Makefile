@@ -6,8 +6,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := kaistep_dac kaistep_bootstrap kaistep_input_switch kaistep_driver kaistep_top_switch kaistep_comparator
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/kaistep.toml
+DAC_CONFIG := signoff/kaistep_dac.toml
 
-.PHONY: all deps netlists rtl convert test pytest signoff sim yield yield-mc driver-settling generated-check
+.PHONY: all deps netlists rtl extract convert test pytest signoff sim yield yield-mc driver-settling generated-check
 all: convert
 
 # PYTHON PACKAGES
@@ -36,9 +37,17 @@ generated-check:
 	cmp build/recharge.spice benches/recharge.spice
 
 include mk/rtl.mk
+include mk/layout.mk
+include mk/comparator.mk
+include mk/corners.mk
+
+# DRAWN ARRAY, EXTRACTED
+extract: build/extracted/kaistep_dac.spice
+build/extracted/kaistep_dac.spice: build/gds/kaistep_dac.gds build/xschem/kaistep_dac.spice
+	signoff extract $(DAC_CONFIG) kaistep_dac
 
 # ONE CONVERSION AT TYPICAL
-convert: deps netlists rtl
+convert: deps netlists rtl extract
 	$(PYTHON) scripts/convert_once.py
 
 # TESTS
@@ -47,11 +56,18 @@ test: pytest signoff
 pytest: deps netlists rtl generated-check
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps netlists rtl
-	signoff run $(CONFIG) -j $(JOBS)
+# Both configurations run side by side. The drawn array's own run takes seconds on one core,
+# and the converter's takes the rest of the machine.
+signoff: deps netlists rtl layout
+	@mkdir -p build
+	signoff run $(DAC_CONFIG) -j 1 > build/signoff_dac.log 2>&1 & dac=$$!; \
+	signoff run $(CONFIG) -j $(JOBS); converter=$$?; \
+	wait $$dac; array=$$?; \
+	echo; echo "signoff run $(DAC_CONFIG)"; cat build/signoff_dac.log; \
+	test $$converter -eq 0 && test $$array -eq 0
 
 # One bench at one corner, while designing: make sim BENCH=dc_codes CORNER=ss_cold
-sim: deps netlists rtl
+sim: deps netlists rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # UNIT CAPACITOR
@@ -65,5 +81,5 @@ yield-mc: deps
 	$(PYTHON) -m kaistep.yield_mc | tee build/yield_mc.txt
 
 # Each driver group's settling to 0.25 LSB from empty bootstraps, at the slow corner.
-driver-settling: deps netlists
+driver-settling: deps netlists layout
 	signoff sim $(CONFIG) driver_settling --corner ss_cold --out build/signoff/driver_settling

@@ -10,8 +10,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kaistep.codes import ideal_code  # noqa: E402
 from kaistep.converter import ROOT, Converter  # noqa: E402
 
-LEAVES = ["kaistep_dac", "kaistep_bootstrap", "kaistep_input_switch", "kaistep_driver", "kaistep_top_switch",
-          "kaistep_comparator"]
+# The DAC array is drawn, so its extraction stands in for its schematic.
+LEAVES = [ROOT / "build/extracted/kaistep_dac.spice",
+          *(ROOT / "build/xschem" / f"{leaf}.spice" for leaf in ("kaistep_bootstrap", "kaistep_input_switch",
+                                                                   "kaistep_driver", "kaistep_top_switch",
+                                                                   "kaistep_comparator"))]
 
 
 def main():
@@ -26,7 +29,7 @@ def main():
     header = folder / "header.spice"
     header.write_text(f".lib {library} tt\n.temp 27\n.param vdd=1.8 vrefp=1.3 vrefm=0.3 vcm=0.8\n")
     netlist = folder / "cells.spice"
-    netlist.write_text("".join((ROOT / "build/xschem" / f"{leaf}.spice").read_text() for leaf in LEAVES))
+    netlist.write_text("".join(leaf.read_text() for leaf in LEAVES))
 
     started = time.time()
     converter = Converter(header, netlist, folder, vdd=1.8, vcm=0.8, conversions=1)
