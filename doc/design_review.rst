@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed twice before design work, by reading and hand calculation only. The
-first review found findings 1 to 13, the second found R1 and R2. Each row names the test or run
-that covers it. A row marked pending covers a part that is not built yet, and stands in
+first review found findings 1 to 13, the second found R1 and R2. Findings 14 to 21 came from a
+review after the whole converter had landed, from its netlists, one ss_cold waveform and short
+trial runs. Each row names the test or run that covers it. A row marked pending covers a part that is not built yet, and stands in
 ``signoff/pending`` until it is.
 
 .. list-table::
@@ -110,3 +111,66 @@ that covers it. A row marked pending covers a part that is not built yet, and st
      - ``tests/test_weights.py`` (10 mV offset with an MSB 1 LSB wrong; a missed window
        fails); ``weights``, with the own row ``weights_window_margin`` (every narrow search
        ends at least 0.5 LSB inside its window).
+   * - 14
+     - The weight search read the first test-mode decision, 31 ns after every group had moved,
+       which at ss_cold has not settled (0.203 LSB of MSB weight error, 0.3 allowed). The
+       FORCE[9:1] = 255 threshold still lay 0.28 LSB low when the last decision was read.
+     - high
+     - The search reads the last decision of the conversion (cycle 14). The remaining 0.28 LSB
+       was traced to the simulator's tolerance on the comparator's small-input decision, not to
+       the circuit (design notes, 'Thresholds at ss_cold lay 0.28 LSB from their ideal plus
+       offset').
+     - ``weights`` at every corner, with the row ``msb_weight_error`` against weights computed
+       from the extracted array; the ss_cold figure before and after is in the README.
+   * - 15
+     - Leaving out the comparator's integration capacitors cannot fail a model row: the noise
+       deck then gives no figure, and no comparator slip moves the noise far enough.
+     - high
+     - The model's fault becomes the drivers of the groups of 16 and 32 swapped on the P side,
+       caught through the weights of the model's parameter run.
+     - pending: the model and its parameter run are not built (``signoff/pending``,
+       ``drivers_16_32_swapped``).
+   * - 16
+     - The unit was not frozen: the yield equation allows 2.58 % for 99 % at ENOB 9.5 and the
+       array's Monte Carlo 1.35 %, and the 2 µm unit gave 98.5 %.
+     - medium
+     - The Monte Carlo stands, and the unit is frozen at 2.21 µm (σ 1.281 %, 5.2 % margin,
+       99.4 %). Driver settling, the comparator benches' array and the power were run again.
+     - ``make yield-mc`` (``doc/yield.md``); ``tests/test_yield_model.py``; the rows
+       ``driver_msb_settling_up`` and ``_down`` and ``analog_power`` at every corner.
+   * - 17
+     - The offset bench ramped only ±48 mV, so a sample with a larger offset gave no figure.
+     - medium
+     - The ramp spans ±104 mV at 0.72 mV a decision, and the measurement refuses a ramp short of
+       ±100 mV or coarser than 0.75 mV.
+     - ``tests/test_comparator_offset.py``; the fault ``comparator_pair_default_size``, caught by
+       ``comparator_offset_sigma`` with a figure for every sample.
+   * - 18
+     - Normalising the model's group steps by the nine switched steps, or by the bottom-plate
+       step, misses the top-plate parasitic and the dummy.
+     - high
+     - All ten groups are stepped in the parameter run and normalised by the sum of the ten
+       steps.
+     - pending: the model and its parameter run are not built (``signoff/pending``, ``model``).
+   * - 19
+     - The layout pitch did not follow from the rules: 3.5 µm leaves 1.02 µm between 2.21 µm
+       MIM bottom plates, against capm.2b's 1.2 µm.
+     - medium
+     - The row pitch is 3.69 µm (capm.2b and capm.3), the column pitch 5.13 µm with a six-track
+       met2 channel.
+     - ``signoff run signoff/kaistep_dac.toml``: DRC in Magic's full rules and the KLayout
+       deck, LVS, and the row ``dac_ratio_error``.
+   * - 20
+     - CI time was undercounted once the faults check and the array's own configuration are
+       added.
+     - medium
+     - The two configurations run side by side (``make signoff``), and the weights bench's
+       offset search spans ±16 LSB.
+     - The CI time in the README.
+   * - 21
+     - The README said each input switch is scaled with its group, and every group has the
+       same 4 µm switch.
+     - low
+     - The README's block table says what the schematic holds.
+     - Reading the README against ``xschem/kaistep_input_switch.sch`` and
+       ``spice/kaistep_core.spice``.

@@ -110,3 +110,83 @@ Each failure met while building the converter, with its cause and its fix. Newes
   bench prints.
 - Fix: these checks are own `[[spec]]` rows in `signoff/kaistep.toml`, judged at every corner
   from the same runs, with the driver's MSB settling added as two more.
+
+## Weights search read a decision that had not settled
+
+- Seen: at ss_cold the search read the first test-mode decision, 31 ns after every group had
+  moved at once, and the MSB weight came out 0.203 LSB off (CI run of 6f473e8, schematic, 2 µm
+  unit).
+- Cause: at the slow corner the array has not settled to a fraction of an LSB by the first
+  comparison.
+- Fix: `Converter.decide` reads DEC after the last comparison (cycle 14), nine cycles later, at
+  no cost in simulated time. `signoff sim signoff/kaistep.toml weights --corner ss_cold` on the
+  schematic with the 2.21 µm unit (2026-12-25) then gave 0.141 LSB.
+
+## Thresholds at ss_cold lay 0.28 LSB from their ideal plus offset
+
+- Seen: in that ss_cold run the offset search put the FORCE[9:1] = 256 threshold 0.156 LSB
+  above its ideal, and the seven other thresholds all lay 0.28 LSB below their ideal plus that
+  offset. An earlier trial had shown the same gap on FORCE[9:1] = 255 alone.
+- Cause: the simulator, not the circuit. In scratch runs at ss_cold on the same netlists
+  (2026-12-25, not kept), the differential top-plate voltage just before the last comparison
+  was within 0.001 LSB of zero at the ideal threshold of both 256 and 255, so the array,
+  drivers and sampling hold no static error. Stepping the input by 0.2 LSB from -0.3 to +0.3 LSB
+  around either threshold gave decisions 0, 1, 0, 1 at the default `reltol` (1e-3), and the
+  latch split by 0.8 V within 8 ns of a 0.05 LSB input, so it was not slow regeneration. With
+  `reltol=1e-4` the same steps gave 0, 0, 1, 1 for both codes, each threshold within 0.1 LSB of
+  its ideal. Below about 0.3 LSB (0.6 mV) of input, the decision at the default tolerance is
+  set by the integration error of the comparator's 1.6 V swings, and that error depends on what
+  came before, so each bisection lands at a different point in that band.
+- Fix: none in the circuit. The converter decks keep the default tolerance, because
+  `reltol=1e-4` doubles the cost of a conversion and the weights bench is CI's longest run. The
+  search's result therefore carries up to about 0.3 LSB of simulator error per threshold at
+  ss_cold. Each weight is half of a threshold difference, so the error reaches it halved, and
+  the run above gave 0.141 LSB of the 0.3 allowed.
+
+## Drawn array coupled each side's bottom plates to the other top plate
+
+- Seen: the first extracted array passed LVS with each side's own ratio error near 0.02 LSB,
+  but each group's bottom plate coupled 0.1 to 0.64 fF to the other side's top plate, nearly the
+  same for every group, which moved the pair's MSB weight by 0.16 LSB (ss_cold) to 0.24 LSB
+  (ff_hot). The array's deck then measured only each side alone.
+- Cause: three paths, found by extracting variants with the tracks and straps cut apart. Magic
+  couples a met5 edge to metal up to 8 µm away, and the met4 screen ended 0.5 µm past each met5
+  top-plate bus, so the other side's met1 buses and track ends beside it coupled to it. The last
+  track of each channel coupled about 0.5 aF/µm to the next column's strap, which belongs to the
+  other side. The via4 risers level with the last row coupled to the plates beside them.
+- Fix: the ring's met4 screen reaches 10 µm past each met5 bus, a met2 VSSA guard runs under
+  each column's edge beside the neighbouring channel, and the via4 risers sit in the gap between
+  the last row and the ring. The largest cross term is now 0.076 fF, and the pair's ratio error
+  0.007 to 0.010 LSB. `benches/dac_array.sp` now prints every cross term and the pair's ratio
+  error, and the weights bench subtracts the cross terms from each group's weight.
+
+## Magic's script failures left an old GDS in place
+
+- Seen: a Tcl error in `layout/kaistep_dac.tcl` still let `magic` exit 0, and make went on with
+  the GDS of the run before.
+- Fix: `mk/layout.mk` removes the GDS before Magic runs and fails when it is not written again.
+
+## Comparator offset bench gave no figure at ff, 1.98 V and -20 °C
+
+- Seen: at the crossing corner ff_highrc_cold (`make crossings`, 2026-12-25) both samples of
+  `comparator_offset` were refused: the decisions on the rising ramp went 0 1 0 1 1 near the
+  threshold ("not a single low-to-high step"). At the end of each reset the latch nodes still
+  differed by about 0.1 mV with the sign of the previous decision.
+- Cause: the simulator's tolerance, not a memory in the comparator. The same deck of seed 1 run
+  again by hand with `reltol=1e-5` gave one clean step at -0.95 mV, as it did with a 0.1 ns
+  step at `reltol=1e-5`. The likely mechanism is the one of the weights search at ss_cold
+  (above): at ff_highrc_cold the integration nodes swing fastest (3.4 ns of integration), and
+  the error that `reltol=1e-4` allows on them is no longer small against one 0.72 mV step.
+- Fix: `benches/comparator_offset.sp` runs at `reltol=1e-5`, which costs 1.7 times the time of
+  a sample. Both samples at ff_highrc_cold then gave -1.67 and +0.49 mV, the same draws' offsets
+  as at the other corners.
+
+## Comparator noise deck failed its operating point at -20 °C
+
+- Seen: at ff_highrc_cold and sf_lowv_cold, held at -20 °C, the deck's own `op` and bias checks
+  passed, but the `.noise` analysis stopped with "Too many iterations without convergence".
+- Cause: `.noise` solves its operating point again from scratch, and with the latch nodes held
+  at the supply and the integration nodes held through 1 H this took more than the default 100
+  iterations there.
+- Fix: `.options itl1=1000` in `benches/comparator_noise.sp`. Both corners then gave 0.19 and
+  0.20 mV, and tt, ss_cold and ff_hot kept their figures (0.267, 0.244 and 0.282 mV).

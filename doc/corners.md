@@ -1,0 +1,177 @@
+# Crossing corners and the converter under mismatch
+
+The locked corners (tt, ss_cold, ff_hot) move process, supply, temperature and the passives
+together. The crossings below pull them apart where the ranges allow it, and each block's
+shortest bench runs there once, outside CI. The converter's figures are from the extracted DAC
+array with the other blocks' schematics; the block benches run the blocks' schematics alone.
+
+| Corner | Process | VDD (V) | Temp (°C) | res, cap |
+|---|---|---|---|---|
+| ss_lowrc_cold | ss | 1.62 | -20 | low |
+| ff_lowv_hot | ff | 1.62 | 85 | low |
+| ff_highrc_cold | ff | 1.98 | -20 | high |
+| sf_lowv_cold | sf | 1.62 | -20 | typical |
+| sf_lowv_hot | sf | 1.62 | 85 | typical |
+| fs_lowv_cold | fs | 1.62 | -20 | typical |
+| fs_lowv_hot | fs | 1.62 | 85 | typical |
+
+The references stay at VREFP 1.3 V, VREFM 0.3 V and VCM 0.8 V, as in the locked corners. The
+skewed corners keep typical passives because only the comparator runs there.
+
+The corners are in `corners/kaistep_crossings.toml`, which includes `signoff/kaistep.toml` and
+so runs the same benches and cells. `signoff validate` accepts it.
+
+## Crossing runs
+
+Run: `make crossings JOBS=8` on 2026-12-25 (05:11 to 05:14 UTC, 11.5 core-minutes), from the
+working tree of commit 84f8309 with `benches/comparator_noise.sp` as committed after it. Its
+out folders are build/signoff/crossings-converter, -noise, -offset and -noise-cold. It exited 0.
+
+### Sampling front end (bootstrap_start)
+
+No row reads this bench. The bootstraps charge to the whole supply in the first hold phase at
+every crossing.
+
+| Figure | Unit | ss_lowrc_cold | ff_lowv_hot | ff_highrc_cold |
+|---|---|---|---|---|
+| boot_v_first | V | 1.62 | 1.62 | 1.98 |
+| track_error_mv | mV | 0.00051 | 0.00077 | 0.00025 |
+| top_error_mv | mV | 0.00022 | 0.00028 | 0.00038 |
+| gate_fall_ns | ns | 0.71 | 0.60 | 0.43 |
+| leak_na | nA | 0.059 | 0.26 | 0.093 |
+| boot_v_pd | V | 1.621 | 1.621 | 1.982 |
+
+### Drivers (driver_settling)
+
+| Figure | Row | Bound (ns) | ss_lowrc_cold | ff_lowv_hot | ff_highrc_cold | Met |
+|---|---|---|---|---|---|---|
+| settle_g256_up_ns | driver_msb_settling_up | at most 25 | 13.69 | 8.88 | 13.88 | yes |
+| settle_g256_dn_ns | driver_msb_settling_down | at most 25 | 15.10 | 14.10 | 11.49 | yes |
+| settle_g128_up_ns | | | 7.44 | 4.89 | 7.26 | |
+| settle_g128_dn_ns | | | 8.11 | 7.48 | 6.02 | |
+
+Every smaller group settles faster. The slowest case stays at the locked ss_cold corner, whose
+high cap corner loads the group of 256 with 3.44 pF (19.3 and 21.3 ns, `signoff sim
+signoff/kaistep.toml driver_settling --corner ss_cold`, 2026-12-25).
+
+### Converter wake-up (wakeup)
+
+The input is the middle of code 900, and the DAC is the extracted array.
+
+| Figure | Row | Bound | ss_lowrc_cold | ff_lowv_hot | ff_highrc_cold | Met |
+|---|---|---|---|---|---|---|
+| codes 1 to 4 | | | 511, 900, 900, 900 | 0, 900, 900, 900 | 511, 900, 900, 900 | |
+| code_error_lsb | wakeup_error | at most 2 LSB | 0 | 0 | 0 | yes |
+| boot_charge_min_pct | wakeup_bootstrap_charge | at least 95 % | 100.00 | 99.45 | 100.00 | yes |
+| start_control_sum_v | wakeup_start_quiet | at most 0.1 V | 0 | 0 | 0 | yes |
+
+As at the locked corners, the first conversion after a wake from empty capacitors is not valid.
+
+### Comparator noise (comparator_noise)
+
+The row `comparator_noise` is held at 85 °C, and its `at = {temp = [85]}` sets every corner to
+85 °C, so each cold crossing runs at 85 °C too and repeats its hot twin.
+
+| Corner (at 85 °C) | noise_mv | Bound | Met | rail_margin (V) | t_int_ns |
+|---|---|---|---|---|---|
+| ss_lowrc_cold | 0.258 | at most 0.6 mV | yes | 0.201 | 5.65 |
+| ff_lowv_hot | 0.277 | at most 0.6 mV | yes | 0.156 | 3.59 |
+| ff_highrc_cold | 0.267 | at most 0.6 mV | yes | 0.211 | 3.35 |
+| sf_lowv_cold, sf_lowv_hot | 0.285 | at most 0.6 mV | yes | 0.173 | 3.97 |
+| fs_lowv_cold, fs_lowv_hot | 0.250 | at most 0.6 mV | yes | 0.234 | 5.78 |
+
+The integration nodes were balanced (unbalance_mv 0) at every corner. The last call of the
+target runs the cold crossings again at -20 °C, where no row applies.
+
+| Corner (at -20 °C) | noise_mv | rail_margin (V) | t_int_ns |
+|---|---|---|---|
+| ss_lowrc_cold | 0.186 | 0.276 | 4.48 |
+| ff_highrc_cold | 0.191 | 0.272 | 2.59 |
+| sf_lowv_cold | 0.204 | 0.234 | 3.10 |
+| fs_lowv_cold | 0.182 | 0.305 | 4.70 |
+
+In an earlier run of the target (04:57 UTC) ff_highrc_cold and sf_lowv_cold at -20 °C gave no
+figure, because the `.noise` analysis's operating point did not converge. The deck now allows
+more iterations for it (design notes, 'Comparator noise deck failed its operating point at
+-20 °C').
+
+### Comparator offset (comparator_offset)
+
+`signoff sim` takes two samples or more, so each crossing runs seeds 1 and 2. The row
+`comparator_offset_sigma` (at most 6 mV over 30 samples) is not judged by two samples, and the
+values are recorded only. The ramp moves 0.72 mV a decision, which is the resolution.
+
+| Corner | offset_mv, seed 1 | offset_mv, seed 2 |
+|---|---|---|
+| ss_lowrc_cold | -1.668 | +0.495 |
+| ff_lowv_hot | -1.675 | -0.233 |
+| ff_highrc_cold | -1.674 | +0.491 |
+| sf_lowv_cold | -1.670 | +0.494 |
+| sf_lowv_hot | -1.673 | -0.231 |
+| fs_lowv_cold | -1.672 | +0.491 |
+| fs_lowv_hot | -1.677 | -0.233 |
+
+The two draws move by less than one ramp step over every crossing. In the earlier run of the
+target, at the bench's former `reltol=1e-4`, ff_highrc_cold gave no figure: its decisions near
+the threshold went 0 1 0 1 1. That was the simulator's tolerance (design notes, 'Comparator
+offset bench gave no figure at ff, 1.98 V and -20 °C'), and the bench now runs at
+`reltol=1e-5`.
+
+## Comparator offset at the locked corners
+
+Runs: `make offset-corners OFFSET_JOBS=2` on 2026-12-25 (04:57 to 05:07 UTC) for ss_cold and
+ff_hot, 30 fixed-seed samples each, at `reltol=1e-5`, out folder build/signoff/offset-corners.
+The tt figure is the row's own, from the CI run named in the README.
+
+| Corner | σ (mV) | Mean (mV) | Bound on σ | Met |
+|---|---|---|---|---|
+| ss_cold | 3.01 | -0.40 | at most 6 mV | yes |
+| ff_hot | 3.14 | -0.33 | at most 6 mV | yes |
+
+## Converter under mismatch
+
+The settled code and the offset must come from one mismatch draw. `signoff sim --samples N`
+writes `.param MC_MM_SWITCH=1` and `.option seed=K` for sample K into the header, and ngspice
+then draws each device in netlist order. A separate comparator deck with the same seed draws a
+different comparator. The command bench `corners/mismatch.py` therefore runs the whole
+converter in one ngspice process (`kaistep.converter.Converter`). It starts every bootstrap
+capacitor empty with the wake-up deck's own initial conditions, converts the wake-up deck's
+input four times after PD falls, and takes the fourth code as the settled code. It then runs the
+weights bench's offset search at FORCE = 256 (±16 LSB to 0.1 LSB), which gives the converter's
+offset with that draw's comparator, in LSB of the input. A conversion without DONE, or with an
+undecided bit, is printed with the waveform facts as `converted = 0`, which fails the rows
+`mismatch_converts` (three seeds) and `mismatch_converts_nominal`.
+
+The nominal run's settled code must equal the wake-up deck's own at the same corner, so the
+target also runs `wakeup` and the report compares them.
+
+Run: `make mismatch JOBS=3` on 2026-12-25 (04:57 to 05:11 UTC), with the extracted array, out
+folder build/signoff/crossings-mismatch. It exited 0.
+
+| Corner | Seed | Settled code | Shift (LSB) | Offset (LSB) | Every conversion converted | Wake-up deck, same seed |
+|---|---|---|---|---|---|---|
+| tt | nominal | 900 | 0 | +0.22 | yes | 900 |
+| tt | 1 | 903 | +3 | -3.41 | yes | 896 |
+| tt | 2 | 902 | +2 | -2.47 | yes | 900 |
+| tt | 3 | 897 | -3 | +3.03 | yes | 903 |
+| ss_cold | nominal | 900 | 0 | +0.16 | yes | 900 |
+| ss_cold | 1 | 903 | +3 | -3.47 | yes | 897 |
+| ss_cold | 2 | 902 | +2 | -2.41 | yes | 900 |
+| ss_cold | 3 | 897 | -3 | +3.09 | yes | 903 |
+
+Every seed converts, and `mismatch_converts` and `mismatch_converts_nominal` are met. The
+nominal settled code equals the wake-up deck's (900) at both corners. Each shift is the offset
+with its sign turned and rounded to whole codes, so at this input the code moves with the
+offset that the search measures and the array's mismatch adds less than one code. The second
+code after PD fell was within 1 LSB of the settled one in every draw.
+
+Because `--samples 3` applies to every bench of the call, the wake-up deck also ran the three
+seeds. Its codes differ from the bench's by up to 7 LSB at the same seed, because the deck's
+draw is another one. The draws also differ from those of a run before the array was drawn,
+since the extracted netlist orders its devices differently.
+
+## Not run
+
+- The comparator offset over 30 samples at the crossings, and `dc_codes`, `powerdown` and
+  `weights` at the crossings, which are longer than each block's shortest bench.
+- The converter under mismatch at ff_hot and at the crossings.
