@@ -8,9 +8,9 @@ StrongARM comparator with an SR output latch decides, and a SystemVerilog contro
 16-cycle conversion, power-down and a test mode that forces a code and reports each decision, so
 that a production tester can recover the four MSB weights.
 
-This is the first cut: every analog block is built in transistors and the converter converts at
-every corner. Nothing is drawn yet, and the behavioural models, the controller's own bench and
-flow, and the datasheet are still to come.
+Every analog block is built in transistors, and the DAC's unit array is drawn and extracted, so
+every converter bench simulates the extracted array with the other blocks' schematics. The
+behavioural models, the controller's own bench and flow, and the datasheet are still to come.
 
 ## Block diagram
 
@@ -36,14 +36,41 @@ flow, and the datasheet are still to come.
 
 | Block | Source | Contents |
 |---|---|---|
-| kaistep_dac | `xschem/kaistep_dac.sch`, typed out by `scripts/gen_dac.py` | 512 units a side as separate instances, groups of 256 to 1 and one dummy unit |
+| kaistep_dac | `xschem/kaistep_dac.sch`, typed out by `scripts/gen_dac.py`; drawn by `layout/kaistep_dac.tcl` | 512 units of 2.21 µm x 2.21 µm a side as separate instances, groups of 256 to 1 and one dummy unit |
 | kaistep_bootstrap | `xschem/kaistep_bootstrap.sch` | constant-Vgs bootstrap, one a side, driving that side's input switches |
-| kaistep_input_switch | `xschem/kaistep_input_switch.sch` | NMOS switch from the input to one group, scaled with the group |
+| kaistep_input_switch | `xschem/kaistep_input_switch.sch` | bootstrapped NMOS switch from the input to one group, the same W = 4 µm in every group (20 instances) |
 | kaistep_driver | `xschem/kaistep_driver.sch` | tri-level bottom-plate driver with break-before-make and an NMOS VCM switch bootstrapped to VCM + VDDA |
 | kaistep_top_switch | `xschem/kaistep_top_switch.sch` | top plates to VCM and P-to-N short, bootstrapped NMOS |
 | kaistep_comparator | `xschem/kaistep_comparator.sch` | clock gate, StrongARM with an NMOS LVT input pair, SR output latch |
 | kaistep_core | `spice/kaistep_core.spice` | the level above the leaves, with the controller's d_cosim instance (`spice/kaistep_ctrl.spice`) |
 | kaistep_sar | `rtl/kaistep_sar.sv` | controller; in ngspice it runs in d_cosim (Icarus) |
+
+## DAC array layout
+
+![DAC array](doc/kaistep_dac_layout.png)
+
+`layout/kaistep_dac.tcl` draws the array in plain paint in Magic (`make layout` writes
+`build/gds/kaistep_dac.gds`, and `make layout-png` the picture above through
+`layout/plot_dac.py`). Both sides share one array of 32 x 32 units, P and N in alternate
+columns, inside a ring of units whose plates are both on VSSA. Each group is built from pairs
+of units placed point-symmetrically about the centre, so every group's centroid lies on its
+side's centroid, and every row holds units of all four MSB groups. The script checks the unit
+counts and centroids and stops if either is wrong.
+
+The row pitch of 3.69 µm is the unit plus capm.2b (1.2 µm between MIM bottom plates) and capm.3
+(0.14 µm of met3 around capm). The column pitch of 5.13 µm adds a channel of six met2 tracks, on
+which each group's bottom plates join, so no bottom-plate wire runs under a top plate. Each
+column's top plates join on a met4 strap, the P straps on a met5 bus at the top edge and the N
+straps at the bottom edge. A met4 screen on VSSA covers the channels and reaches 10 µm past each
+met5 bus, and a met2 guard on VSSA runs between each channel and the next column. They keep
+every group's coupling to the other side's top plate under 0.08 fF (design notes, 'Drawn array
+coupled each side's bottom plates to the other top plate'). The cell is 172.05 µm x 146.06 µm.
+
+`signoff/kaistep_dac.toml` judges the drawn array alone: DRC in Magic's full rules and the
+kit's KLayout deck, LVS against the schematic, the extraction, and one own row, the largest
+ratio error of any group against its nominal weight (each side, and the pair as the converter
+switches it) on the extracted array at each corner. Its planted fault wires one unit of the
+group of 64 to the dummy's net and must fail LVS.
 
 ## Pins
 
@@ -111,14 +138,23 @@ On a fresh machine:
 
 ```
 make         # installs the Python packages, builds the netlists and the controller, and runs one conversion at typical
-make test    # what CI runs: pytest, then signoff run signoff/kaistep.toml, whole
+make test    # what CI runs: pytest, then signoff run of signoff/kaistep.toml and signoff/kaistep_dac.toml, side by side
 ```
 
 While designing, `make sim BENCH=dc_codes CORNER=ss_cold` runs one bench at one corner.
-`make yield` prints the unit's sizing, `make yield-mc` compares it with a Monte Carlo, and
-`make driver-settling` prints each driver group's settling at ss_cold. The block bench
-`bootstrap_start` (the sampling front end from empty bootstraps) is in the configuration for
-`signoff sim`; no row reads it, so `signoff run` and CI leave it out.
+These targets are not run by CI:
+
+| Target | Runs |
+|---|---|
+| `make layout`, `make layout-png`, `make extract` | the array's GDS, its picture, and its extraction (`build/extracted/kaistep_dac.spice`) |
+| `make yield`, `make yield-mc` | the unit's sizing by the yield equation, and the Monte Carlo of the array (`doc/yield.md`) |
+| `make driver-settling` | each driver group's settling at ss_cold |
+| `make offset-corners` | the comparator offset's 30 samples at ss_cold and ff_hot |
+| `make crossings` | each block's shortest bench and the wake-up deck at the crossing corners (`doc/corners.md`) |
+| `make mismatch` | the converter from a wake under three mismatch draws at tt and ss_cold (`doc/corners.md`) |
+
+The block bench `bootstrap_start` (the sampling front end from empty bootstraps) is in the
+configuration for `signoff sim`; no row reads it, so `signoff run` and CI leave it out.
 
 ## Tools
 
@@ -126,6 +162,7 @@ While designing, `make sim BENCH=dc_codes CORNER=ss_cold` runs one bench at one 
 |---|---|
 | ngspice 45 with libngspice and XSPICE d_cosim | every transistor bench; the weights bench steps ngspice as a shared library |
 | xschem | netlists of the leaf schematics |
+| Magic 8.3, Netgen, KLayout | the array's layout, its DRC, extraction and LVS (through signoff) |
 | Icarus Verilog 13 (with its ngspice shim) | the controller inside ngspice |
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | Python 3.11 with NumPy, SciPy, Matplotlib and pytest | benches' measurements, the weight search, the yield model |
