@@ -68,7 +68,9 @@ def main():
         print(f"{side} groups to other top plate (fF): " + " ".join(f"{value:.3f}" for value in other))
 
     started = time.process_time()
-    converter = Converter(header, netlist, folder, vdd, vcm, conversions=100)
+    # At the default reltol a decision on less than about 0.3 LSB is set by the integration
+    # error at ss_cold, and each threshold lands anywhere in that band (design notes).
+    converter = Converter(header, netlist, folder, vdd, vcm, conversions=100, reltol=1e-4)
 
     # FORCE[9:1] holds the forced code and FORCE[0] is ignored.
     result = search(lambda vd_lsb, force: converter.decide(vd_lsb * LSB, force << 1))

@@ -118,10 +118,11 @@ trial runs. Each row names the test or run that covers it. A row marked pending 
      - high
      - The search reads the last decision of the conversion (cycle 14). The remaining 0.28 LSB
        was traced to the simulator's tolerance on the comparator's small-input decision, not to
-       the circuit (design notes, 'Thresholds at ss_cold lay 0.28 LSB from their ideal plus
-       offset').
+       the circuit, and the weights bench runs at ``reltol=1e-4`` (design notes, 'Thresholds at
+       ss_cold lay 0.28 LSB from their ideal plus offset').
      - ``weights`` at every corner, with the row ``msb_weight_error`` against weights computed
-       from the extracted array; the ss_cold figure before and after is in the README.
+       from the extracted array; the ss_cold figures before and after are in the design notes
+       and the README.
    * - 15
      - Leaving out the comparator's integration capacitors cannot fail a model row: the noise
        deck then gives no figure, and no comparator slip moves the noise far enough.

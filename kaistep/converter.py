@@ -42,7 +42,7 @@ def fixture_lines():
 class Converter:
     """Converts one input per call. Inputs and modes change just after the previous DONE."""
 
-    def __init__(self, header, netlist, folder, vdd, vcm, precharge=True, conversions=200):
+    def __init__(self, header, netlist, folder, vdd, vcm, precharge=True, conversions=200, reltol=None):
         self.folder = Path(folder)
         self.vdd, self.vcm = vdd, vcm
         self.index = 0
@@ -58,6 +58,8 @@ class Converter:
                  *[f"vforce{bit} force{bit}_s 0 dc 0 external" for bit in range(10)]]
         if precharge:
             lines += (ROOT / "benches" / "precharge.spice").read_text().splitlines()
+        if reltol is not None:
+            lines.append(f".options reltol={reltol:g}")
         # The step of the converter decks (benches/dc_codes.sp).
         lines += [".save " + " ".join(SAVED), f".tran 1n {end:.6e}", ".end"]
         self.spice = Ngspice(self.folder / "ngspice.log", self.sources)

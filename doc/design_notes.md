@@ -115,18 +115,20 @@ Each failure met while building the converter, with its cause and its fix. Newes
 
 - Seen: at ss_cold the search read the first test-mode decision, 31 ns after every group had
   moved at once, and the MSB weight came out 0.203 LSB off (CI run of 6f473e8, schematic, 2 µm
-  unit).
-- Cause: at the slow corner the array has not settled to a fraction of an LSB by the first
-  comparison.
+  unit), of the 0.3 allowed.
+- Cause taken from the review: at the slow corner the array may not have settled to a fraction
+  of an LSB by the first comparison.
 - Fix: `Converter.decide` reads DEC after the last comparison (cycle 14), nine cycles later, at
-  no cost in simulated time. `signoff sim signoff/kaistep.toml weights --corner ss_cold` on the
-  schematic with the 2.21 µm unit (2026-12-25) then gave 0.141 LSB.
+  no cost in simulated time. The runs below show that the spread of these figures came mostly
+  from the simulator (next note), not from settling.
 
 ## Thresholds at ss_cold lay 0.28 LSB from their ideal plus offset
 
-- Seen: in that ss_cold run the offset search put the FORCE[9:1] = 256 threshold 0.156 LSB
-  above its ideal, and the seven other thresholds all lay 0.28 LSB below their ideal plus that
-  offset. An earlier trial had shown the same gap on FORCE[9:1] = 255 alone.
+- Seen: with the last decision read, `signoff sim signoff/kaistep.toml weights --corner
+  ss_cold` on the schematic with the 2.21 µm unit (2026-12-25) gave 0.141 LSB. The offset search
+  put the FORCE[9:1] = 256 threshold 0.156 LSB above its ideal, and the seven other thresholds
+  all lay 0.28 LSB below their ideal plus that offset. An earlier trial had shown the same gap
+  on FORCE[9:1] = 255 alone.
 - Cause: the simulator, not the circuit. In scratch runs at ss_cold on the same netlists
   (2026-12-25, not kept), the differential top-plate voltage just before the last comparison
   was within 0.001 LSB of zero at the ideal threshold of both 256 and 255, so the array,
@@ -135,13 +137,25 @@ Each failure met while building the converter, with its cause and its fix. Newes
   latch split by 0.8 V within 8 ns of a 0.05 LSB input, so it was not slow regeneration. With
   `reltol=1e-4` the same steps gave 0, 0, 1, 1 for both codes, each threshold within 0.1 LSB of
   its ideal. Below about 0.3 LSB (0.6 mV) of input, the decision at the default tolerance is
-  set by the integration error of the comparator's 1.6 V swings, and that error depends on what
-  came before, so each bisection lands at a different point in that band.
-- Fix: none in the circuit. The converter decks keep the default tolerance, because
-  `reltol=1e-4` doubles the cost of a conversion and the weights bench is CI's longest run. The
-  search's result therefore carries up to about 0.3 LSB of simulator error per threshold at
-  ss_cold. Each weight is half of a threshold difference, so the error reaches it halved, and
-  the run above gave 0.141 LSB of the 0.3 allowed.
+  set by the integration error of the comparator's swings, and that error depends on what came
+  before, so each bisection lands at a different point in that band.
+- Fix: the weights bench runs its converter at `reltol=1e-4` (`benches/weights.py`), which costs
+  1.7 times the CPU time of a conversion. The other converter decks keep the default, because
+  their codes were exact at every corner. At ss_cold on the extracted array the MSB weight error
+  was:
+
+  | Decision read | reltol 1e-3 (default) | reltol 1e-4 |
+  |---|---|---|
+  | first (cycle 5) | 0.039 LSB | 0.043 LSB |
+  | last (cycle 14) | 0.227 LSB | 0.059 LSB |
+
+  The last-decision figure at 1e-3 is from the CI run of 732ce08 (clean clone, 2026-12-25);
+  the 1e-4 last-decision figure from `signoff sim signoff/kaistep.toml weights --corner
+  tt,ss_cold,ff_hot` on the committed bench (2026-12-25, 0.082, 0.059 and 0.024 LSB at tt,
+  ss_cold and ff_hot); the two first-decision figures from scratch copies with `decide` set back
+  to cycle 5 (2026-12-25, not kept). At 1e-4 every threshold at every corner lay within 0.16 LSB
+  of its ideal plus offset, and the first and last decisions agree within the search's
+  resolution, so no settling error was seen.
 
 ## Drawn array coupled each side's bottom plates to the other top plate
 
