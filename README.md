@@ -87,48 +87,62 @@ group of 64 to the dummy's net and must fail LVS.
 
 ## Results
 
-Every figure below is of the schematic (no layout is extracted yet). The rows' figures come from
-the CI run (`.ci/run` on a clean clone with an empty HOME, 2026-12-25) of commit 6f473e8, which
-ended SIGNOFF OPEN with only the items of `signoff/pending` open. Analog power and comparator
-offset at ss_cold and ff_hot, which their rows take at tt only, come from `signoff sim
-signoff/kaistep.toml BENCH --corner CORNER` on the same sources, on 2026-12-24 (comparator) and
-2026-12-25 (power). Power is the sum over VDDA, VREFP, VREFM and VCM of voltage times average
-current.
+Every converter figure below simulates the extracted DAC array (`signoff extract` of
+`layout/kaistep_dac.tcl`'s GDS, capacitance only) with the schematics of the other blocks, which
+are not drawn. The comparator and driver rows run those blocks' schematics alone, and the array's
+own row runs the extracted array alone. The rows' figures come from the CI run of commit f024804
+(`.ci/run` on a clean clone with an empty HOME, 2026-12-25), which ended SIGNOFF OPEN for
+`signoff/kaistep.toml`, with only the items of `signoff/pending` open, and SIGNOFF PASS for
+`signoff/kaistep_dac.toml`. Analog power and comparator offset at ss_cold and ff_hot, which
+their rows take at tt only, come from the same run's dc_codes and from `make offset-corners`
+(2026-12-25, `doc/corners.md`). Power is the sum over VDDA, VREFP, VREFM and VCM of voltage
+times average current.
 
-| Row of the specification | Limit | tt | ss_cold | ff_hot | Status |
+| Row of the specification | Limit | Netlist | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| dc_code_error_tt, eight dc conversions | 2 LSB at tt | extracted array | 0 LSB | | | met |
+| dc_code_error, eight dc conversions | 3 LSB | extracted array | 0 LSB | 0 LSB | 0 LSB | met |
+| wakeup_error, second code after PD falls | 2 LSB | extracted array | 0 LSB | 0 LSB | 0 LSB | met |
+| analog_power at 1 MS/s | 40 µW at tt (25 µW stretch) | extracted array | 16.7 µW | 15.3 µW | 19.0 µW | met |
+| powerdown_current | 200 nA | extracted array | 1.27 nA | 0.72 nA | 8.16 nA | met |
+| comparator_offset_sigma, 30 fixed seeds | 6 mV | comparator schematic | 3.11 mV | 3.01 mV | 3.14 mV | met |
+| comparator_noise at 85 °C, .noise estimate | 0.6 mV | comparator schematic | 0.267 mV | 0.244 mV | 0.282 mV | met |
+| msb_weight_error through test mode | 0.3 LSB | extracted array | 0.082 LSB | 0.059 LSB | 0.024 LSB | met |
+| sndr_model, sndr_model_stretch | 56 dB (59 dB stretch) | | | | | open: the model is not built |
+| model_agreement, sv_model_agreement (stretch) | 1 LSB | | | | | open: the models are not built |
+| logic_bench_failures, logic_reset_unknowns | 0 | | | | | open: the logic bench is not built |
+| flow_route_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | | | open: the flow is not run |
+
+The project's own rows, from the same CI run:
+
+| Own row | Bound | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| dc_code_error_tt, eight dc conversions | 2 LSB at tt | 0 LSB | | | met |
-| dc_code_error, eight dc conversions | 3 LSB | 0 LSB | 0 LSB | 0 LSB | met |
-| wakeup_error, second code after PD falls | 2 LSB | 0 LSB | 0 LSB | 0 LSB | met |
-| analog_power at 1 MS/s | 40 µW at tt (25 µW stretch) | 13.5 µW | 11.9 µW | 15.8 µW | met |
-| powerdown_current | 200 nA | 1.28 nA | 0.72 nA | 8.17 nA | met |
-| comparator_offset_sigma, 30 fixed seeds | 6 mV | 3.09 mV | 2.96 mV | 3.13 mV | met |
-| comparator_noise at 85 °C, .noise estimate | 0.6 mV | 0.267 mV | 0.244 mV | 0.282 mV | met |
-| msb_weight_error through test mode | 0.3 LSB | 0.102 LSB | 0.203 LSB | 0.057 LSB | met |
-| sndr_model, sndr_model_stretch | 56 dB (59 dB stretch) | | | | open: the model is not built |
-| model_agreement, sv_model_agreement (stretch) | 1 LSB | | | | open: the models are not built |
-| logic_bench_failures, logic_reset_unknowns | 0 | | | | open: the logic bench is not built |
-| flow_route_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | | open: the flow is not run |
-
-The project's own rows, in `signoff/kaistep.toml`, from the same CI run:
-
-| Own row | Bound | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| controller outputs over the first 100 ns of dc_codes, wakeup and powerdown, summed | at most 0.1 V | 0 V | 0 V | 0 V |
-| least bootstrap charge at the second tracking after a wake from empty, against settled | at least 95 % | 100.00 % | 100.00 % | 99.42 % |
-| least distance of a threshold from its search window's end | at least 0.5 LSB | 3.72 LSB | 3.59 LSB | 3.84 LSB |
-| settling of the group of 256 to 0.25 LSB, up and down, from empty bootstraps | at most 25 ns | 10.7, 11.8 ns | 16.4, 18.2 ns | 7.3, 8.6 ns |
+| controller outputs over the first 100 ns of dc_codes, wakeup and powerdown, summed | at most 0.1 V | extracted array | 0 V | 0 V | 0 V |
+| least bootstrap charge at the second tracking after a wake from empty, against settled | at least 95 % | extracted array | 100.00 % | 100.00 % | 99.71 % |
+| least distance of a threshold from its search window's end | at least 0.5 LSB | extracted array | 3.84 LSB | 3.84 LSB | 3.91 LSB |
+| settling of the group of 256 to 0.25 LSB, up and down, from empty bootstraps | at most 25 ns | driver schematic, 256 kit units | 12.6, 13.9 ns | 19.3, 21.3 ns | 8.7, 10.3 ns |
+| largest ratio error of a group of the array against its nominal weight: P side, N side, the pair (`signoff/kaistep_dac.toml`) | at most 0.25 LSB | extracted array alone | 0.014, 0.013, 0.008 LSB | 0.011, 0.011, 0.007 LSB | 0.017, 0.016, 0.010 LSB |
 
 The eight dc conversions give codes 5, 100, 300, 511, 512, 700, 900 and 1018, each the ideal
 code, at every corner. The first conversion after a wake from empty bootstrap capacitors is not
-valid (codes 512, 511 and 0 at tt, ss_cold and ff_hot, against 900), so the first code after PD
-falls must be discarded; the second is exact. The threshold searches resolve to about 0.1 LSB in
-simulation (design notes, 'Test-mode decisions were not monotonic in the input'), which is most
-of the weight error above. The comparator noise is an estimate from `.noise` of the integration
-stage at its mid-integration bias, because ngspice has no periodic noise analysis. At ss_cold
-each driver group settles to 0.25 LSB in at most 18.2 ns (the group of 256, `make
-driver-settling`), inside the 31 ns half-cycle. `doc/yield.md` compares the unit's yield
-equation with a Monte Carlo of the array. The two disagree, and that item is open.
+valid (codes 511, 511 and 0 at tt, ss_cold and ff_hot, against 900), so the first code after PD
+falls must be discarded; the second is exact. The weights bench runs at `reltol=1e-4`, because
+at the default tolerance a decision on less than about 0.3 LSB is set by the simulator at
+ss_cold, and its thresholds then resolve to about 0.1 LSB. The MSB weight error at ss_cold was
+0.203 LSB in the CI run of 6f473e8 (first decision read, 2 µm unit, schematic array); on the
+extracted array it is 0.039 LSB with the first decision and 0.227 LSB with the last at the
+default tolerance, and 0.043 and 0.059 LSB at `reltol=1e-4` (design notes, 'Thresholds at
+ss_cold lay 0.28 LSB from their ideal plus offset'). The comparator noise is an estimate from
+`.noise` of the integration stage at its mid-integration bias, because ngspice has no periodic
+noise analysis. The analog power at tt rose from 13.5 µW with the 2 µm unit and the schematic
+array to 16.7 µW with the extracted 2.21 µm array (VDDA 9.7 µW, references and VCM 7.0 µW).
+
+Each side of the extracted array is 5.82 pF at tt (7.00 pF at ss_cold, 4.79 pF at ff_hot, from
+the weights runs of the same CI run), of which each unit is about 11.4 fF including its own
+wiring. The extracted netlist holds about 428 fF from each top plate to VSSA, most of it from
+the screens. `doc/yield.md` sizes the unit, `doc/corners.md` records the
+crossing corners and the converter under mismatch, and `doc/design_review.rst` lists each
+review finding with its test or run.
 
 Open items, each with its reason, are listed in `signoff/pending`, which CI prints.
 
@@ -172,19 +186,21 @@ controls, 12 result bits), because the Icarus shim of d_cosim drops ports wider 
 
 ## Bench wall times
 
-From the CI run of commit 6f473e8, with up to eight runs side by side on 8 cores, except
-`bootstrap_start`, which CI does not run (`signoff sim`, 2026-12-25).
+From the CI run of commit f024804 (2026-12-25), with up to eight runs side by side on 8 cores,
+except `bootstrap_start`, which CI does not run (`signoff sim`, 2026-12-25).
 
 | Bench | Corner | Work | Wall time |
 |---|---|---|---|
-| dc_codes | tt | 8 conversions | 3.9 min (29 s a conversion) |
-| wakeup | tt | 4 conversions after power-down | 2.2 min |
-| powerdown | tt | 2 µs with PD high | 38 s |
-| comparator_offset | tt | one of 30 samples | 4 to 8 s |
+| dc_codes | tt | 8 conversions | 3.3 min (25 s a conversion) |
+| wakeup | tt | 4 conversions after power-down | 1.9 min |
+| powerdown | tt | 2 µs with PD high | 30 s |
+| comparator_offset | tt | one of 30 samples, at `reltol=1e-5` | 17 to 27 s |
 | comparator_noise | tt | .noise at 85 °C | 4 s |
-| weights | tt | 60 test-mode conversions | 20 min (20 s of CPU time a conversion, 0.34 core-minutes against a budget of 0.5) |
-| driver_settling | tt | 800 ns | 34 s |
-| bootstrap_start | ss_cold | sampling front end from empty bootstraps | 15 s |
+| weights | tt | 58 test-mode conversions at `reltol=1e-4` | 26 min (26.8 s of CPU time a conversion, 0.45 core-minutes against a budget of 0.5) |
+| driver_settling | tt | 800 ns | 33 s |
+| dac_array and the rest of `signoff/kaistep_dac.toml` | all three | DRC, LVS, extraction, three ac runs, the fault | under 30 s for the whole configuration |
+| bootstrap_start | ss_cold | sampling front end from empty bootstraps | 12 s |
 
-CI runs every bench at the three corners side by side. In the CI run of 6f473e8, `make test`
-took 24.6 minutes on 8 cores, most of it the three weights runs.
+CI runs both configurations side by side and every bench at the three corners side by side. In
+the CI run of f024804, `make test` took 31.5 minutes on 8 cores, most of it the three weights
+runs, and the faults check added 68 s at its end.

@@ -121,10 +121,11 @@ offset bench gave no figure at ff, 1.98 V and -20 °C'), and the bench now runs 
 
 Runs: `make offset-corners OFFSET_JOBS=2` on 2026-12-25 (04:57 to 05:07 UTC) for ss_cold and
 ff_hot, 30 fixed-seed samples each, at `reltol=1e-5`, out folder build/signoff/offset-corners.
-The tt figure is the row's own, from the CI run named in the README.
+The tt figure is the row's own, from the CI run of f024804 (2026-12-25).
 
 | Corner | σ (mV) | Mean (mV) | Bound on σ | Met |
 |---|---|---|---|---|
+| tt | 3.11 | -0.32 | at most 6 mV | yes |
 | ss_cold | 3.01 | -0.40 | at most 6 mV | yes |
 | ff_hot | 3.14 | -0.33 | at most 6 mV | yes |
 
