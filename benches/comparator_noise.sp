@@ -10,7 +10,7 @@ vdda vdda 0 {vdd}
 * FREE-RUNNING COPY
 * Equal inputs on the DAC top plates. The clock starts high, so the operating point is the
 * reset state, and the first evaluation gives the integration time and bias. Each plate carries
-* 5.70 pF, the drawn MIM figure of 512 units of 2.21 um, until the extracted array is in.
+* 5.70 pF, the drawn MIM of 512 units of 2.21 um (the extracted array has 5.82 pF a side at tt).
 vclk clk_src 0 pulse({vdd} 0 10n 0.5n 0.5n 62n 62.5n)
 rclk clk_src clk 50
 vfreep free_srcp 0 {vcm}

@@ -20,8 +20,9 @@ ven en 0 {vdd}
 
 * DAC TOP PLATES
 * The ramp reaches each top plate through the drivers (about 1 kohm in parallel) and the
-* array. c_array is the drawn MIM figure of 512 units of 2.21 um (about 11.1 fF each), and
-* c_top an estimate of the top-plate parasitic, until the extracted array is in. The 10 Gohm
+* array. c_array is the drawn MIM of 512 units of 2.21 um and c_top an estimate of the top
+* plate's parasitic; the extracted array at tt has 5.82 pF a side and about 0.43 pF from each
+* top plate to VSSA, about 2 % and 14 % from them. The 10 Gohm
 * bleed only sets the operating point and moves the plate by less than 1 uV over the run.
 * The top plates start at the drivers' first level and then follow them by the array's
 * divider ratio, so the drivers' end level is scaled up to bring the plates to ramp_high.

@@ -7,8 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-import kaistep.converter as converter_module  # noqa: E402
-from kaistep.converter import LSB, ROOT, Converter, SimulationError, signoff_paths  # noqa: E402
+from kaistep.converter import LSB, Converter, SimulationError, signoff_paths  # noqa: E402
 from kaistep.weights import OFFSET_FORCE, OFFSET_SPAN, RESOLUTION, bisect, ideal_threshold  # noqa: E402
 
 # The wake-up deck's input, the middle of code 900.
@@ -19,17 +18,6 @@ FIGURES = ("settled_code", "converted", "offset_lsb")
 
 class Stopped(RuntimeError):
     pass
-
-
-def start_empty():
-    """Every bootstrap capacitor empty and the output latch set at t = 0, as in the wake-up deck.
-
-    Converter(precharge=False) sets no initial condition, so the operating point would choose
-    the floating capacitors' charge. The wake-up deck's own .ic lines are added to the fixture.
-    """
-    fixture = converter_module.fixture_lines
-    empty = (ROOT / "benches" / "empty.spice").read_text().splitlines()
-    converter_module.fixture_lines = lambda: fixture() + empty
 
 
 def rises(converter, name):
@@ -73,7 +61,6 @@ def decide(converter, vd_lsb, force):
 def bench():
     header, netlist, folder = signoff_paths()
     vdd, vcm = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCM"])
-    start_empty()
     converter = Converter(header, netlist, folder, vdd, vcm, precharge=False, conversions=24)
 
     try:

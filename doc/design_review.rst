@@ -52,9 +52,10 @@ trial runs. Each row names the test or run that covers it. A row marked pending 
    * - 5, 7
      - The planted circuit faults of the first plan could not fail their rows.
      - high
-     - The circuit faults are the comparator's input pair at the symbol's default size and
-       its integration capacitors left out.
-     - Pending: the faults come with the model, which one of them must move.
+     - The circuit faults are the comparator's input pair at the symbol's default size and,
+       after finding 15, the drivers of the groups of 16 and 32 swapped on the P side.
+     - The fault ``comparator_pair_default_size`` in ``signoff/kaistep.toml``, caught by
+       ``comparator_offset_sigma``; the driver fault is pending with the model (finding 15).
    * - 6
      - CI did not close near 30 minutes.
      - high
@@ -68,13 +69,14 @@ trial runs. Each row names the test or run that covers it. A row marked pending 
        which reads the same extraction.
      - high
      - The layout fault is caught by LVS of the drawn array's own configuration.
-     - Pending: the DAC is not drawn yet.
+     - The fault ``dac_unit_to_dummy_layout`` in ``signoff/kaistep_dac.toml``, caught by
+       ``lvs``.
    * - 9, 13
      - The unit's mismatch was taken from the combined models alone (0.47 %*um), against
        2.8 %*um in the sky130_fd_pr model.
      - medium
      - The unit is sized for the larger figure, and the yield equation is compared with a
-       direct Monte Carlo of the array before the unit is frozen.
+       direct Monte Carlo of the array before the unit is frozen (finding 16).
      - ``make yield`` and ``make yield-mc``, recorded in ``doc/yield.md``.
    * - 10
      - Switches that pass VCM are off at ss_cold, so dc codes miss by 25 to 60 LSB there.

@@ -56,8 +56,10 @@ class Converter:
                  f"vpd pd_s 0 pwl(0 {vdd} 90n {vdd} 90.5n 0)",
                  "vinp in_p 0 dc 0 external", "vinn in_n 0 dc 0 external", "vtm tm_s 0 dc 0 external",
                  *[f"vforce{bit} force{bit}_s 0 dc 0 external" for bit in range(10)]]
-        if precharge:
-            lines += (ROOT / "benches" / "precharge.spice").read_text().splitlines()
+        # Precharged as the converter decks start, or every bootstrap capacitor empty as the
+        # wake-up deck starts.
+        start = "precharge.spice" if precharge else "empty.spice"
+        lines += (ROOT / "benches" / start).read_text().splitlines()
         if reltol is not None:
             lines.append(f".options reltol={reltol:g}")
         # The step of the converter decks (benches/dc_codes.sp).
@@ -104,8 +106,8 @@ class Converter:
     def decide(self, vd, force):
         """A test-mode conversion with FORCE = force; returns the last comparison's decision (DEC).
 
-        DEC is read after cycle 14, nine cycles after every group moved at once, because the
-        first decision comes before the slow corner's array has settled.
+        DEC is read after cycle 14, nine cycles after every group moved at once, so the array has
+        had the whole conversion to settle.
         """
         self._apply(vd, True, force)
         self._run_to(self._start(self.index) + 15 * PERIOD + 20e-9)

@@ -63,8 +63,10 @@ which each group's bottom plates join, so no bottom-plate wire runs under a top 
 column's top plates join on a met4 strap, the P straps on a met5 bus at the top edge and the N
 straps at the bottom edge. A met4 screen on VSSA covers the channels and reaches 10 µm past each
 met5 bus, and a met2 guard on VSSA runs between each channel and the next column. They keep
-every group's coupling to the other side's top plate under 0.08 fF (design notes, 'Drawn array
-coupled each side's bottom plates to the other top plate'). The cell is 172.05 µm x 146.06 µm.
+every group's coupling to the other side's top plate under 0.08 fF (0.076 fF at most, printed
+by the weights runs of the CI run of f024804; design notes, 'Drawn array coupled each side's
+bottom plates to the other top plate'). The cell is 172.05 µm x 146.06 µm (25,130 µm², the
+area figure of `signoff/kaistep_dac.toml` in the same run).
 
 `signoff/kaistep_dac.toml` judges the drawn array alone: DRC in Magic's full rules and the
 kit's KLayout deck, LVS against the schematic, the extraction, and one own row, the largest
@@ -130,17 +132,18 @@ falls must be discarded; the second is exact. The weights bench runs at `reltol=
 at the default tolerance a decision on less than about 0.3 LSB is set by the simulator at
 ss_cold, and its thresholds then resolve to about 0.1 LSB. The MSB weight error at ss_cold was
 0.203 LSB in the CI run of 6f473e8 (first decision read, 2 µm unit, schematic array); on the
-extracted array it is 0.039 LSB with the first decision and 0.227 LSB with the last at the
-default tolerance, and 0.043 and 0.059 LSB at `reltol=1e-4` (design notes, 'Thresholds at
+extracted array it is 0.039 LSB with the first decision (a scratch copy) and 0.227 LSB with the
+last (CI run of 732ce08) at the default tolerance, and 0.043 (a scratch copy) and 0.059 LSB at
+`reltol=1e-4` (design notes, 'Thresholds at
 ss_cold lay 0.28 LSB from their ideal plus offset'). The comparator noise is an estimate from
 `.noise` of the integration stage at its mid-integration bias, because ngspice has no periodic
 noise analysis. The analog power at tt rose from 13.5 µW with the 2 µm unit and the schematic
-array to 16.7 µW with the extracted 2.21 µm array (VDDA 9.7 µW, references and VCM 7.0 µW).
+array (CI run of 6f473e8) to 16.7 µW with the extracted 2.21 µm array (VDDA 9.7 µW, references and VCM 7.0 µW).
 
 Each side of the extracted array is 5.82 pF at tt (7.00 pF at ss_cold, 4.79 pF at ff_hot, from
 the weights runs of the same CI run), of which each unit is about 11.4 fF including its own
-wiring. The extracted netlist holds about 428 fF from each top plate to VSSA, most of it from
-the screens. `doc/yield.md` sizes the unit, `doc/corners.md` records the
+wiring. The extracted netlist (`make extract` of the same sources, 2026-12-25) holds 428 fF
+from each top plate to VSSA, most of it from the screens. `doc/yield.md` sizes the unit, `doc/corners.md` records the
 crossing corners and the converter under mismatch, and `doc/design_review.rst` lists each
 review finding with its test or run.
 

@@ -159,11 +159,15 @@ Each failure met while building the converter, with its cause and its fix. Newes
 
 ## Drawn array coupled each side's bottom plates to the other top plate
 
-- Seen: the first extracted array passed LVS with each side's own ratio error near 0.02 LSB,
-  but each group's bottom plate coupled 0.1 to 0.64 fF to the other side's top plate, nearly the
-  same for every group, which moved the pair's MSB weight by 0.16 LSB (ss_cold) to 0.24 LSB
-  (ff_hot). The array's deck then measured only each side alone.
-- Cause: three paths, found by extracting variants with the tracks and straps cut apart. Magic
+- Seen: the first extraction, with no screens, gave ratio errors of 0.55 LSB (P) and 0.70 LSB
+  (N) at tt, because each channel's tracks coupled to the straps beside them. A met4 screen on
+  VSSA over every channel brought each side near 0.02 LSB. Screening the tracks with the other
+  side's strap instead passed the array's deck at 0.035 LSB but moved the pair's weights by
+  about 4 LSB, and was dropped. With the VSSA screens each group's bottom plate still coupled
+  0.1 to 0.64 fF to the other side's top plate, nearly the same for every group, which moved
+  the pair's MSB weight by 0.16 LSB (ss_cold) to 0.24 LSB (ff_hot). The array's deck then
+  measured only each side alone.
+- Cause of the last: three paths, found by extracting variants with the tracks and straps cut apart. Magic
   couples a met5 edge to metal up to 8 µm away, and the met4 screen ended 0.5 µm past each met5
   top-plate bus, so the other side's met1 buses and track ends beside it coupled to it. The last
   track of each channel coupled about 0.5 aF/µm to the next column's strap, which belongs to the
