@@ -40,6 +40,8 @@ include mk/rtl.mk
 include mk/layout.mk
 include mk/comparator.mk
 include mk/corners.mk
+include mk/flow.mk
+include mk/linearity.mk
 
 # DRAWN ARRAY, EXTRACTED
 extract: build/extracted/kaistep_dac.spice

@@ -1,21 +1,10 @@
-"""Reads a converter deck's codes.txt and prints its figures: dc or wakeup."""
+"""Reads the wake-up deck's codes.txt and prints its figures."""
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from kaistep.codes import MeasureError, columns, conversions, ideal_code, read_table  # noqa: E402
-
-
-def dc(found, expected):
-    if len(found) != expected:
-        raise MeasureError(f"{len(found)} conversions found, {expected} expected")
-    worst = 0
-    for number, (instant, vd, code) in enumerate(found, 1):
-        ideal = ideal_code(vd)
-        worst = max(worst, abs(code - ideal))
-        print(f"conversion {number} sampled at {instant * 1e9:.1f} ns: input {vd * 1e3:+.2f} mV, code {code}, ideal {ideal}")
-    print(f"code_error_lsb = {worst}")
+from kaistep.codes import MeasureError, columns, conversions, read_table  # noqa: E402
 
 
 def wakeup(found, expected):
@@ -32,7 +21,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else float(sys.argv[3])
     found = conversions(read_table(folder / "codes.txt", columns()), vdd)
-    {"dc": dc, "wakeup": wakeup}[mode](found, expected)
+    {"wakeup": wakeup}[mode](found, expected)
 
 
 if __name__ == "__main__":

@@ -8,6 +8,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kaistep.converter import LSB, Converter, signoff_paths  # noqa: E402
+from kaistep.model import Model  # noqa: E402
+from kaistep.parameters import measure_in_child  # noqa: E402
 from kaistep.weights import computed, recover, search, weight_error, window_margin  # noqa: E402
 
 GROUPS = [str(bit) for bit in range(8, -1, -1)] + ["d"]
@@ -85,6 +87,21 @@ def main():
     print(f"weight_error_lsb = {weight_error(recovered, expected):.4f}")
     print(f"window_margin_lsb = {window_margin(result):.3f}")
     print(f"core_seconds_per_conversion = {seconds / converter.conversions:.2f}")
+
+    # MODEL'S THRESHOLDS
+    # The parameter run is a second ngspice instance, which libngspice allows once a process.
+    vrefp, vrefm = float(os.environ["SIGNOFF_VREFP"]), float(os.environ["SIGNOFF_VREFM"])
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    parameters, report = measure_in_child(header, netlist, folder, vdd, vcm, vrefp, vrefm,
+                                          f"parameter run of kaistep_analog in the weights bench at {corner}")
+    print(report, end="")
+    model = Model(parameters, seed=1)
+    worst = 0.0
+    for force, threshold in result.thresholds.items():
+        mine = model.threshold(force)
+        worst = max(worst, abs(mine - threshold))
+        print(f"threshold of FORCE[9:1] {force}: transistors {threshold:+.3f} LSB, model {mine:+.3f} LSB")
+    print(f"model_threshold_error_lsb = {worst:.3f}")
 
 
 if __name__ == "__main__":

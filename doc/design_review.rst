@@ -4,8 +4,7 @@ Design review
 The plan was reviewed twice before design work, by reading and hand calculation only. The
 first review found findings 1 to 13, the second found R1 and R2. Findings 14 to 21 came from a
 review after the whole converter had landed, from its netlists, one ss_cold waveform and short
-trial runs. Each row names the test or run that covers it. A row marked pending covers a part that is not built yet, and stands in
-``signoff/pending`` until it is.
+trial runs. Each row names the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +54,8 @@ trial runs. Each row names the test or run that covers it. A row marked pending 
      - The circuit faults are the comparator's input pair at the symbol's default size and,
        after finding 15, the drivers of the groups of 16 and 32 swapped on the P side.
      - The fault ``comparator_pair_default_size`` in ``signoff/kaistep.toml``, caught by
-       ``comparator_offset_sigma``; the driver fault is pending with the model (finding 15).
+       ``comparator_offset_sigma``, and the fault ``drivers_16_32_swapped``, caught by
+       ``sndr_model`` (finding 15).
    * - 6
      - CI did not close near 30 minutes.
      - high
@@ -131,8 +131,10 @@ trial runs. Each row names the test or run that covers it. A row marked pending 
      - high
      - The model's fault becomes the drivers of the groups of 16 and 32 swapped on the P side,
        caught through the weights of the model's parameter run.
-     - pending: the model and its parameter run are not built (``signoff/pending``,
-       ``drivers_16_32_swapped``).
+     - The fault ``drivers_16_32_swapped`` (``tests/faults/drivers_16_32_swapped.patch``),
+       caught by ``sndr_model`` in the faults check of ``signoff run``: 31.2 dB at ff_hot in
+       every sample, against 60.3 dB without it (``signoff sim ... model --corner ff_hot`` on a
+       patched copy, 2026-12-25).
    * - 16
      - The unit was not frozen: the yield equation allows 2.58 % for 99 % at ENOB 9.5 and the
        array's Monte Carlo 1.35 %, and the 2 µm unit gave 98.5 %.
@@ -153,8 +155,10 @@ trial runs. Each row names the test or run that covers it. A row marked pending 
        step, misses the top-plate parasitic and the dummy.
      - high
      - All ten groups are stepped in the parameter run and normalised by the sum of the ten
-       steps.
-     - pending: the model and its parameter run are not built (``signoff/pending``, ``model``).
+       steps, and the offset is referred to the input by the same gain.
+     - ``tests/test_parameters.py`` (a synthetic array with 0.5 pF of top-plate parasitic and a
+       dummy, and both slips shown caught); ``model_agreement`` in dc_codes at every corner
+       (0 LSB, the code 1018 included).
    * - 19
      - The layout pitch did not follow from the rules: 3.5 µm leaves 1.02 µm between 2.21 µm
        MIM bottom plates, against capm.2b's 1.2 µm.

@@ -17,7 +17,7 @@ SAVED = ["v(dec)", "v(done)", *[f"v(code{bit})" for bit in range(9, -1, -1)]]
 
 
 def core_lines(folder):
-    """kaistep_core and the controller's wrapper, with the compiled controller linked into `folder`.
+    """kaistep_core with the controller's wrapper and kaistep_analog, the controller linked into `folder`.
 
     ngspice lowers the case of the path in sim_args, so the model file is reached by a short link.
     """
@@ -28,10 +28,10 @@ def core_lines(folder):
     link.unlink(missing_ok=True)
     link.symlink_to(model)
     lines = []
-    for name in ("kaistep_ctrl.spice", "kaistep_core.spice"):
+    for name in ("kaistep_ctrl.spice", "kaistep_analog.spice", "kaistep_core.spice"):
         text = (ROOT / "spice" / name).read_text()
         text = re.sub(r'sim_args\s*=\s*\[\s*"[^"]*"', f'sim_args=["{link}"', text)
-        lines += [line for line in text.splitlines() if not re.match(r"(?i)\s*\.include\s+kaistep_ctrl", line)]
+        lines += [line for line in text.splitlines() if not re.match(r"(?i)\s*\.include\s+kaistep_(ctrl|analog)", line)]
     return lines
 
 
@@ -123,3 +123,23 @@ def signoff_paths():
         return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
     except KeyError as missing:
         raise SimulationError(f"{missing} is not set: this bench runs under signoff") from None
+
+
+def deck_lines(deck, header, netlist, folder):
+    """A converter deck for a command bench: the sign-off header and cells, and its includes inlined.
+
+    kaistep_core comes from core_lines, so the controller is linked into `folder` as the
+    stepped converter has it; the deck's other includes are read beside the deck.
+    """
+    deck = Path(deck)
+    title, *body = deck.read_text().splitlines()
+    lines = [title, f".include {header}", f".include {netlist}"]
+    for line in body:
+        included = re.match(r"(?i)\s*\.include\s+(\S+)", line)
+        if not included:
+            lines.append(line)
+        elif Path(included.group(1)).name == "kaistep_core.spice":
+            lines += core_lines(folder)
+        else:
+            lines += (deck.parent / included.group(1)).read_text().splitlines()
+    return lines

@@ -18,13 +18,13 @@ HEADER = """\
 
 def text():
     lines = HEADER.splitlines()
-    lines += [f".save v(xcore.x{name}.cap_top) v(xcore.x{name}.cap_bot)" for name in BOOTSTRAPS]
+    lines += [f".save v(xcore.xanalog.x{name}.cap_top) v(xcore.xanalog.x{name}.cap_bot)" for name in BOOTSTRAPS]
     for name in BOOTSTRAPS:
         lines += ["",
-                  f".meas tran top_{name} find v(xcore.x{name}.cap_top) at={SECOND}",
-                  f".meas tran bot_{name} find v(xcore.x{name}.cap_bot) at={SECOND}",
-                  f".meas tran settled_top_{name} find v(xcore.x{name}.cap_top) at={FOURTH}",
-                  f".meas tran settled_bot_{name} find v(xcore.x{name}.cap_bot) at={FOURTH}",
+                  f".meas tran top_{name} find v(xcore.xanalog.x{name}.cap_top) at={SECOND}",
+                  f".meas tran bot_{name} find v(xcore.xanalog.x{name}.cap_bot) at={SECOND}",
+                  f".meas tran settled_top_{name} find v(xcore.xanalog.x{name}.cap_top) at={FOURTH}",
+                  f".meas tran settled_bot_{name} find v(xcore.xanalog.x{name}.cap_bot) at={FOURTH}",
                   f".meas tran boot_{name}_pct param='100*(top_{name}-bot_{name})"
                   f"/(settled_top_{name}-settled_bot_{name})'"]
     least = f"boot_{BOOTSTRAPS[0]}_pct"

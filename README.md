@@ -9,8 +9,11 @@ StrongARM comparator with an SR output latch decides, and a SystemVerilog contro
 that a production tester can recover the four MSB weights.
 
 Every analog block is built in transistors, and the DAC's unit array is drawn and extracted, so
-every converter bench simulates the extracted array with the other blocks' schematics. The
-behavioural models, the controller's own bench and flow, and the datasheet are still to come.
+every converter bench simulates the extracted array with the other blocks' schematics. A
+behavioural model in Python and in real-number SystemVerilog takes its weights, offset and noise
+from transistor runs at each corner and mismatch sample, and gives the SNDR near Nyquist. The
+controller has its own self-checking bench and reset test and goes through the stock OpenROAD
+flow. `doc/datasheet.md` is the macro's datasheet.
 
 ## Block diagram
 
@@ -42,8 +45,10 @@ behavioural models, the controller's own bench and flow, and the datasheet are s
 | kaistep_driver | `xschem/kaistep_driver.sch` | tri-level bottom-plate driver with break-before-make and an NMOS VCM switch bootstrapped to VCM + VDDA |
 | kaistep_top_switch | `xschem/kaistep_top_switch.sch` | top plates to VCM and P-to-N short, bootstrapped NMOS |
 | kaistep_comparator | `xschem/kaistep_comparator.sch` | clock gate, StrongARM with an NMOS LVT input pair, SR output latch |
-| kaistep_core | `spice/kaistep_core.spice` | the level above the leaves, with the controller's d_cosim instance (`spice/kaistep_ctrl.spice`) |
+| kaistep_analog | `spice/kaistep_analog.spice` | the analog level above the leaves: every analog instance, with every controller line a port, the dummy drivers' lines and both top plates included |
+| kaistep_core | `spice/kaistep_core.spice` | kaistep_analog and the controller's d_cosim instance (`spice/kaistep_ctrl.spice`), the dummy drivers' lines tied low |
 | kaistep_sar | `rtl/kaistep_sar.sv` | controller; in ngspice it runs in d_cosim (Icarus) |
+| model | `kaistep/model.py`, `model/kaistep_adc.sv` | the converter's equations in Python, and the analog part in real-number SystemVerilog driven by kaistep_sar |
 
 ## DAC array layout
 
@@ -73,6 +78,50 @@ kit's KLayout deck, LVS against the schematic, the extraction, and one own row, 
 ratio error of any group against its nominal weight (each side, and the pair as the converter
 switches it) on the extracted array at each corner. Its planted fault wires one unit of the
 group of 64 to the dummy's net and must fail LVS.
+
+## Model
+
+The model is the converter's charge equations with ten weights a side, a gain a side, the
+comparator's offset and its noise (`kaistep/model.py`). Each comparison adds a Gaussian draw
+from a fixed seed. Its parameters come from one parameter run of kaistep_analog at the bench's
+corner and mismatch sample (`kaistep/parameters.py`), with the controller lines driven by
+sources with 0.3 ns edges:
+
+- Each of the ten groups of each side, the dummy included, is moved from VCM through its own
+  driver, and each weight is 1024 times its top-plate step over the sum of the side's ten steps.
+  The top-plate parasitic then divides out, as it does in the converter, and a wiring slip in
+  kaistep_analog moves the weights.
+- The gain of a side is the sum of its steps over the bottom-plate swing (about 0.927).
+- The comparator's offset is found by a bisection on the held top plates, moved through two
+  100 fF bench capacitors, and referred to the input by the gain.
+- The noise is the comparator_noise deck's `.noise` estimate at the same corner on nominal
+  devices, referred to the input by the gain.
+
+The model bench runs the parameter run and then a 4096-point coherent sine of 2047 cycles
+(499.76 kHz at 1 MS/s) at -0.5 dBFS, and gives the SNDR with offset and gain fitted out, for
+five mismatch samples at each corner. `model/kaistep_adc.sv` holds the same equations in real
+numbers, driven by the controller's RTL (`model/kaistep_adc_top.sv`). dc_codes runs both models
+on its eight sampled inputs with that corner's parameters and prints their largest code
+difference from the transistors, and the weights bench prints the model's threshold for each of
+its nine forced codes beside the transistors'.
+
+## Controller
+
+`model/kaistep_logic_tb.sv` checks the controller with the real-number model around it: random
+and edge inputs against the ideal code (a one-code miss is allowed within four noise sigmas of a
+threshold, and the count of such misses is held to its expected number), over-range inputs,
+test mode (CODE equal to FORCE, and DEC against the model's decision in each of cycles 5 to 14),
+PD asserted in every cycle of a conversion and TM changed in every cycle, each followed by whole
+conversions that must be right. `model/kaistep_reset_tb.sv` samples every output bit after each
+clock edge through reset and power-down, with the clock running and stopped, and counts unknown
+values. `benches/logic.py` runs both in Icarus.
+
+`flow/run.sh` takes `rtl/kaistep_sar.sv` through the stock ORFS flow on sky130hd at 16 MHz
+(`flow/config.mk`, `flow/kaistep_sar.sdc`), with the slow (1.60 V, 100 °C) and fast
+(1.95 V, -40 °C) Liberty as its corners and a 5 % derate on cells and nets. `flow/report.tcl`
+then loads the routed design with each corner's Liberty in its own session for the worst setup
+and hold slack, and reports the power at the typical Liberty with the switching activity of the
+routed netlist simulated over 300 conversions (`flow/activity_tb.sv`).
 
 ## Pins
 
@@ -169,6 +218,9 @@ These targets are not run by CI:
 | `make offset-corners` | the comparator offset's 30 samples at ss_cold and ff_hot |
 | `make crossings` | each block's shortest bench and the wake-up deck at the crossing corners (`doc/corners.md`) |
 | `make mismatch` | the converter from a wake under three mismatch draws at tt and ss_cold (`doc/corners.md`) |
+| `make flow` | the controller through the stock flow into `build/flow`, with the flow bench's figures |
+| `make model-corners`, `make linearity` | the model bench at every corner, then code-density INL and DNL and a 65,536-point spectrum of each sample's model (`doc/linearity.md`) |
+| `python3 scripts/plot_datasheet.py SPEC` | the datasheet's wake-up codes and power split from a run's `spec/` folder |
 
 The block bench `bootstrap_start` (the sampling front end from empty bootstraps) is in the
 configuration for `signoff sim`; no row reads it, so `signoff run` and CI leave it out.
@@ -180,9 +232,10 @@ configuration for `signoff sim`; no row reads it, so `signoff run` and CI leave 
 | ngspice 45 with libngspice and XSPICE d_cosim | every transistor bench; the weights bench steps ngspice as a shared library |
 | xschem | netlists of the leaf schematics |
 | Magic 8.3, Netgen, KLayout | the array's layout, its DRC, extraction and LVS (through signoff) |
-| Icarus Verilog 13 (with its ngspice shim) | the controller inside ngspice |
+| Icarus Verilog 13 (with its ngspice shim) | the controller inside ngspice, the real-number model, the logic bench and reset test |
+| OpenROAD-flow-scripts with Yosys and OpenROAD | the controller's flow on sky130hd, its slack and power |
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
-| Python 3.11 with NumPy, SciPy, Matplotlib and pytest | benches' measurements, the weight search, the yield model |
+| Python 3.11 with NumPy, SciPy, Matplotlib and pytest | benches' measurements, the weight search, the yield model, the Python model and the plots |
 
 The controller reaches ngspice through one 14-bit input vector and two output vectors (23 switch
 controls, 12 result bits), because the Icarus shim of d_cosim drops ports wider than 32 bits.

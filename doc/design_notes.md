@@ -208,3 +208,46 @@ Each failure met while building the converter, with its cause and its fix. Newes
   iterations there.
 - Fix: `.options itl1=1000` in `benches/comparator_noise.sp`. Both corners then gave 0.19 and
   0.20 mV, and tt, ss_cold and ff_hot kept their figures (0.267, 0.244 and 0.282 mV).
+
+## Parameter run's weights and offset moved with the simulator's step and tolerance
+
+- Seen: a first parameter run of kaistep_analog at tt on nominal devices (scratch runs on the
+  header and extracted cells of the CI run of d14f259, 2026-12-25, not kept) gave the pair's
+  MSB weight within 0.01 LSB of the extracted capacitances at a 1 ns step, but 589 and 582 on
+  the two sides at a 2 ns step. Its offset bisection gave -0.67 mV at the top plates at the
+  default `reltol`, +0.05 mV at `reltol=1e-4`, while the weights bench's converter, at
+  `reltol=1e-4`, put its offset at +0.18 mV of input.
+- Cause: the steps are charge moves through the drivers' break-before-make and bootstrapped
+  VCM switches, whose edges a 2 ns step does not resolve. The bisection's last decisions are on
+  a fraction of a millivolt, where the comparator's decision at the default tolerance is set by
+  the integration error (as in 'Thresholds at ss_cold lay 0.28 LSB from their ideal plus
+  offset').
+- Fix: the run keeps the converter decks' 1 ns step, and sets `reltol=1e-4` for the bisection
+  alone, after the steps (`kaistep/parameters.py`). The weights at the default tolerance agreed
+  with those at `reltol=1e-4` within 0.001 LSB.
+
+## Comparator noise deck refused a mismatch sample
+
+- Seen: the first model bench at tt (`signoff sim signoff/kaistep.toml model --corner tt`,
+  2026-12-25) failed in all five samples. The noise deck found the held integration nodes 5.36
+  mV apart in sample 1 and printed no figure.
+- Cause: the deck holds the integration nodes of one copy of the comparator at the
+  mid-integration voltages of another, free-running copy, and refuses an unbalance over 5 mV.
+  With mismatch switched on, the two copies draw different mismatch, and the held nodes no
+  longer balance.
+- Fix: the model's noise comes from the deck at the same corner on nominal devices (the
+  header's mismatch switch turned off in a copy, `kaistep.parameters.comparator_noise`). The
+  noise is set by the devices' sizes and bias, which a mismatch draw moves by a few percent,
+  so the check stays as it was.
+
+## Parameter run cost more than a core-minute
+
+- Seen: with each group stepped up and back and the bisection at the conversion's 62.5 ns a
+  decision, the run took 55 s of CPU time at tt alone and 58 to 70 s with eight runs side by
+  side (model bench at tt and ss_cold, 2026-12-25).
+- Cause: 1.54 µs of simulated time, 0.88 µs of it for the twenty edges of the steps.
+- Fix: each group moves once, successive groups in opposite directions so that the top plates
+  stay within 0.25 V of where they sampled, and the bisection gives each decision 20 ns of
+  reset and 20 ns of evaluation. The run is 0.95 µs and took 41 s at tt with ten runs on the
+  machine. The pair's weights agreed with those of the up-and-back steps within 0.01 LSB; each
+  side's MSB moved by up to 0.14 LSB, opposite on the two sides.
