@@ -1,9 +1,11 @@
 """The controller's self-checking bench around the SV model and its Icarus reset test."""
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from kaistep.sv_model import SvModelError as BenchError, run  # noqa: E402
 
 PARAMETERS = Path("tests/cases/model_nominal.txt")
 MODEL = ["model/kaistep_adc_top.sv", "model/kaistep_adc.sv", "rtl/kaistep_sar.sv"]
@@ -12,21 +14,6 @@ RUNS = {
     "kaistep_reset_tb": (["model/kaistep_reset_tb.sv", "rtl/kaistep_sar.sv"], "reset_unknown_outputs",
                          "UNKNOWN "),
 }
-TIMEOUT_S = 300
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def run(command, what):
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise BenchError(f"{what}: {error}") from None
-    if result.returncode != 0:
-        raise BenchError(f"{what} exited with {result.returncode}\n{result.stdout}{result.stderr}")
-    return result.stdout
 
 
 def figure(output, name, marker):

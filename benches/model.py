@@ -5,9 +5,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from kaistep.model import LSB, Model, Parameters  # noqa: E402
+from kaistep.model import Model, Parameters  # noqa: E402
 from kaistep.converter import signoff_paths  # noqa: E402
-from kaistep.parameters import measure, print_report  # noqa: E402
+from kaistep.parameters import measure, print_parameters, print_report  # noqa: E402
 from kaistep.spectrum import coherent_sine, enob, sndr_db  # noqa: E402
 
 SEED = 1
@@ -26,15 +26,11 @@ def sndr_figures(parameters, seed=SEED):
     return {"sndr_db": sndr, "enob": enob(sndr), "cycles": cycles, "points": vd.size}
 
 
-def main(parameters, seed=SEED):
+def main(parameters, seed=SEED, quiet=False):
     parameters = _parameters(parameters)
     figures = sndr_figures(parameters, seed)
-    print(f"model parameters from: {parameters.source}")
-    for side in "PN":
-        print(f"{side} weights: " + " ".join(f"{weight:.4f}" for weight in parameters.weights(side)))
-    print(f"gains P {parameters.gain_p:.5f} N {parameters.gain_n:.5f}")
-    print(f"offset {parameters.offset_v * 1e3:+.4f} mV ({parameters.offset_v / LSB:+.3f} LSB), "
-          f"noise {parameters.noise_v * 1e3:.4f} mV rms ({parameters.noise_v / LSB:.3f} LSB)")
+    if not quiet:
+        print_parameters(parameters)
     print(f"record: {figures['points']} points, {figures['cycles']} cycles, -0.5 dBFS, noise seed {seed}")
     print(f"sndr_db = {figures['sndr_db']:.3f}")
     print(f"enob = {figures['enob']:.4f}")
@@ -55,7 +51,7 @@ def bench():
                                  f"parameter run of kaistep_analog in the model bench at {corner}, seed {seed}")
     parameters.write(folder / "parameters.txt")
     print_report(parameters, report)
-    main(parameters, seed)
+    main(parameters, seed, quiet=True)
 
 
 if __name__ == "__main__":

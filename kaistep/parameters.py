@@ -10,17 +10,18 @@ from kaistep.ngshared import Ngspice, SimulationError, Source
 
 ROOT = Path(__file__).resolve().parent.parent
 FULL_SCALE = 1024
+LSB = 2.0 / FULL_SCALE
 GROUPS = [str(bit) for bit in range(8, -1, -1)] + ["d"]      # MSB first, dummy last
 LINE_EDGE = 0.3e-9                # the controller's output bridges
 CLOCK_EDGE = 0.5e-9
-# Each comparison of the bisection resets for 20 ns and evaluates for 20 ns, where a conversion
+# Each comparison of the bisection resets for 15 ns and evaluates for 15 ns, where a conversion
 # gives each half 31 ns; the comparator decides within 5 ns of the falling edge.
-DECISION_PERIOD = 40e-9
+DECISION_PERIOD = 30e-9
 SETTLE = {"8": 40e-9, "7": 40e-9}   # each group's edge, to well under 0.01 LSB at ss_cold
 SETTLE_SMALL = 24e-9
 COUPLING = 100e-15                # bench capacitor from each bisection source to its top plate
-BISECTION_SPAN = 0.03             # V either side of zero, at the top plates
-BISECTIONS = 11
+BISECTION_SPAN = 0.024            # V either side of zero at the top plates, 7.7 offset sigmas
+BISECTIONS = 9
 BISECTION_RELTOL = 1e-4
 
 
@@ -184,7 +185,10 @@ class ParameterRun:
         self.sources["vbisn"].set(start + 2e-9, differential / 2)
         fall = start + DECISION_PERIOD / 2
         self.sources["vclk"].set(fall, 0.0)
+        # The reset phase runs at the default tolerance and the evaluation at the bisection's.
+        self.spice.command("option reltol=1e-3")
         topp, topn = self._at(fall - 1e-9)
+        self.spice.command(f"option reltol={BISECTION_RELTOL:g}")
         self._at(start + DECISION_PERIOD - 2e-9)
         level = self.spice.last("v(cmp)")
         if 0.2 * self.vdd <= level <= 0.8 * self.vdd:
@@ -204,7 +208,6 @@ class ParameterRun:
         low_top = high_top = None
         # The steps are charge moves and read the same at the default tolerance, but a decision
         # on a fraction of a millivolt is set by the integration error there (design notes).
-        self.spice.command(f"option reltol={BISECTION_RELTOL:g}")
         for _ in range(BISECTIONS):
             middle = (low + high) / 2
             top, decision = self._decide(middle)
@@ -250,13 +253,21 @@ def print_report(parameters, report):
     print("largest change over the second half of each step (mV): "
           + " ".join(f"{value * 1e3:.4f}" for value in report["settling"]))
     print(f"coupling share of the bisection capacitors: P {steps.coupling_p:.5f}, N {steps.coupling_n:.5f}")
+    print(f"comparator offset at the top plates {report['top_offset'] * 1e3:+.4f} mV "
+          f"(bracket {report['bracket'] * 1e3:.4f} mV)")
+    print(f"comparator noise at its input {report['noise_mv']:.4f} mV")
+    print(f"parameter run: {report['seconds']:.1f} s of CPU time")
+    print_parameters(parameters)
+
+
+def print_parameters(parameters):
+    """The model's parameters, offset and noise referred to the input."""
+    print(f"model parameters from: {parameters.source}")
     for side in "PN":
         print(f"{side} weights: " + " ".join(f"{weight:.4f}" for weight in parameters.weights(side)))
     print(f"gains P {parameters.gain_p:.5f} N {parameters.gain_n:.5f}")
-    print(f"comparator offset at the top plates {report['top_offset'] * 1e3:+.4f} mV "
-          f"(bracket {report['bracket'] * 1e3:.4f} mV), at the input {parameters.offset_v * 1e3:+.4f} mV")
-    print(f"comparator noise {report['noise_mv']:.4f} mV at its input, {parameters.noise_v * 1e3:.4f} mV at the converter's")
-    print(f"parameter run: {report['seconds']:.1f} s of CPU time")
+    print(f"offset {parameters.offset_v * 1e3:+.4f} mV ({parameters.offset_v / LSB:+.3f} LSB), "
+          f"noise {parameters.noise_v * 1e3:.4f} mV rms ({parameters.noise_v / LSB:.3f} LSB)")
 
 
 # NOISE

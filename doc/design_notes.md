@@ -243,11 +243,18 @@ Each failure met while building the converter, with its cause and its fix. Newes
 ## Parameter run cost more than a core-minute
 
 - Seen: with each group stepped up and back and the bisection at the conversion's 62.5 ns a
-  decision, the run took 55 s of CPU time at tt alone and 58 to 70 s with eight runs side by
-  side (model bench at tt and ss_cold, 2026-12-25).
-- Cause: 1.54 µs of simulated time, 0.88 µs of it for the twenty edges of the steps.
+  decision, all of it after the steps at `reltol=1e-4`, the run took 55 s of CPU time at tt
+  alone and 58 to 70 s with eight runs side by side (model bench at tt and ss_cold,
+  2026-12-25).
+- Cause: 1.54 µs of simulated time, 0.88 µs of it for the twenty edges of the steps, and about
+  2.4 s of CPU time for each decision at the tight tolerance. Reading the models and the
+  netlist takes another 11 to 17 s, which no change to the run moves.
 - Fix: each group moves once, successive groups in opposite directions so that the top plates
-  stay within 0.25 V of where they sampled, and the bisection gives each decision 20 ns of
-  reset and 20 ns of evaluation. The run is 0.95 µs and took 41 s at tt with ten runs on the
-  machine. The pair's weights agreed with those of the up-and-back steps within 0.01 LSB; each
-  side's MSB moved by up to 0.14 LSB, opposite on the two sides.
+  stay within 0.25 V of where they sampled. The bisection spans ±24 mV at the top plates (7.7
+  offset sigmas) in nine decisions of 15 ns reset and 15 ns evaluation, and only the
+  evaluation runs at `reltol=1e-4`. Splitting the tolerance moved no offset by more than
+  0.001 mV at tt, ss_cold and ff_hot (scratch runs on nominal devices, 2026-12-25). The pair's
+  weights agreed with those of the up-and-back steps within 0.01 LSB, while each side's MSB
+  moved by up to 0.14 LSB, opposite on the two sides. The run is 0.78 µs and took 38 s of CPU
+  time at tt alone and about 52 s with three runs side by side; its CPU time is printed by
+  every bench that runs it.
