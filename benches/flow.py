@@ -110,7 +110,8 @@ def main(argv):
         print("flow: give a work folder or set SIGNOFF_DIR", file=sys.stderr)
         return 1
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    environment = dict(os.environ, NUM_CORES=os.environ.get("NUM_CORES", "2"))
+    # One core, as every other bench, unless the caller gives more (make flow).
+    environment = dict(os.environ, NUM_CORES=os.environ.get("NUM_CORES", "1"))
     with open(os.path.join(folder, "flow.log"), "w") as log:
         run = subprocess.run([os.path.join(root, "flow", "run.sh"), folder],
                              stdout=log, stderr=subprocess.STDOUT, env=environment)

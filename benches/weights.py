@@ -71,8 +71,9 @@ def main():
 
     started = time.process_time()
     # At the default reltol a decision on less than about 0.3 LSB is set by the integration
-    # error at ss_cold, and each threshold lands anywhere in that band (design notes).
-    converter = Converter(header, netlist, folder, vdd, vcm, conversions=100, reltol=1e-4)
+    # error at ss_cold, and each threshold lands anywhere in that band (design notes). The read
+    # decision's evaluation runs at 1e-4, and the rest of the conversion at the default.
+    converter = Converter(header, netlist, folder, vdd, vcm, conversions=100, decision_reltol=1e-4)
 
     # FORCE[9:1] holds the forced code and FORCE[0] is ignored.
     result = search(lambda vd_lsb, force: converter.decide(vd_lsb * LSB, force << 1))

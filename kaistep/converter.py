@@ -42,7 +42,8 @@ def fixture_lines():
 class Converter:
     """Converts one input per call. Inputs and modes change just after the previous DONE."""
 
-    def __init__(self, header, netlist, folder, vdd, vcm, precharge=True, conversions=200, reltol=None):
+    def __init__(self, header, netlist, folder, vdd, vcm, precharge=True, conversions=200, reltol=None,
+                 decision_reltol=None, decision_cycles=(14,)):
         self.folder = Path(folder)
         self.vdd, self.vcm = vdd, vcm
         self.index = 0
@@ -70,6 +71,9 @@ class Converter:
         self.spice.command("set xtrtol=7")
         self.spice.load(lines)
         self.started = False
+        self.reltol = reltol if reltol is not None else 1e-3
+        self.decision_reltol = decision_reltol
+        self.decision_cycles = decision_cycles
 
     def _start(self, index):
         return FIRST_CONVERSION + index * CYCLES * PERIOD
@@ -110,7 +114,15 @@ class Converter:
         had the whole conversion to settle.
         """
         self._apply(vd, True, force)
-        self._run_to(self._start(self.index) + 15 * PERIOD + 20e-9)
+        start = self._start(self.index)
+        if self.decision_reltol is not None:
+            # Only the comparator's evaluation in these cycles runs at the tight tolerance.
+            for cycle in self.decision_cycles:
+                self._run_to(start + (cycle + 0.5) * PERIOD)
+                self.spice.command(f"option reltol={self.decision_reltol:g}")
+                self._run_to(start + (cycle + 1) * PERIOD)
+                self.spice.command(f"option reltol={self.reltol:g}")
+        self._run_to(start + 15 * PERIOD + 20e-9)
         decision = self._logic("v(dec)")
         self.index += 1
         self.conversions += 1

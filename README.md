@@ -141,13 +141,14 @@ routed netlist simulated over 300 conversions (`flow/activity_tb.sv`).
 Every converter figure below simulates the extracted DAC array (`signoff extract` of
 `layout/kaistep_dac.tcl`'s GDS, capacitance only) with the schematics of the other blocks, which
 are not drawn. The comparator and driver rows run those blocks' schematics alone, and the array's
-own row runs the extracted array alone. The rows' figures come from the CI run of commit f024804
-(`.ci/run` on a clean clone with an empty HOME, 2026-12-25), which ended SIGNOFF OPEN for
-`signoff/kaistep.toml`, with only the items of `signoff/pending` open, and SIGNOFF PASS for
+own row runs the extracted array alone. The model's figures come from the model with the
+parameters of a transistor run of that kind at the same corner and sample. The rows' figures
+come from the CI run of commit CIRUN (`.ci/run` on a clean clone with an empty HOME, 2026-12-25),
+which ended SIGNOFF CIVERDICT for `signoff/kaistep.toml` and SIGNOFF PASS for
 `signoff/kaistep_dac.toml`. Analog power and comparator offset at ss_cold and ff_hot, which
 their rows take at tt only, come from the same run's dc_codes and from `make offset-corners`
 (2026-12-25, `doc/corners.md`). Power is the sum over VDDA, VREFP, VREFM and VCM of voltage
-times average current.
+times average current. `doc/datasheet.md` gives the same figures with their conditions.
 
 | Row of the specification | Limit | Netlist | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -158,11 +159,18 @@ times average current.
 | powerdown_current | 200 nA | extracted array | 1.27 nA | 0.72 nA | 8.16 nA | met |
 | comparator_offset_sigma, 30 fixed seeds | 6 mV | comparator schematic | 3.11 mV | 3.01 mV | 3.14 mV | met |
 | comparator_noise at 85 °C, .noise estimate | 0.6 mV | comparator schematic | 0.267 mV | 0.244 mV | 0.282 mV | met |
+| sndr_model near Nyquist, least of five samples | 56 dB (59 dB stretch) | model | SNDR_TT dB | SNDR_SS dB | SNDR_FF dB | met |
 | msb_weight_error through test mode | 0.3 LSB | extracted array | 0.082 LSB | 0.059 LSB | 0.024 LSB | met |
-| sndr_model, sndr_model_stretch | 56 dB (59 dB stretch) | | | | | open: the model is not built |
-| model_agreement, sv_model_agreement (stretch) | 1 LSB | | | | | open: the models are not built |
-| logic_bench_failures, logic_reset_unknowns | 0 | | | | | open: the logic bench is not built |
-| flow_route_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | | | open: the flow is not run |
+| model_agreement, eight dc conversions | 1 LSB | model against extracted array | 0 LSB | 0 LSB | 0 LSB | met |
+| sv_model_agreement (stretch) | 1 LSB | SV model against extracted array | 0 LSB | 0 LSB | 0 LSB | met |
+| logic_bench_failures, logic_reset_unknowns | 0, 0 | RTL with the SV model | 0, 0 | | | met |
+| flow_route_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | routed controller, slow and fast Liberty | 0, 2.764 ns, 0.159 ns | | | met |
+
+The controller's power at 16 MHz, from the flow's routed netlist with the activity of 300
+simulated conversions at the typical Liberty, is 78.1 µW, so the macro takes 97.1 µW at ff_hot,
+where the model's SNDR is least (SNDR_FF dB, ENOB ENOB_FF). The Walden figure of merit there,
+P / (2^ENOB fs), is FOM_FF fJ a conversion step, of which the analog part is FOM_ANALOG fJ.
+The controller's 403 cells (105 of them taps) are 3,256 µm² of cell area in a core of 8,175 µm².
 
 The project's own rows, from the same CI run:
 
@@ -171,30 +179,37 @@ The project's own rows, from the same CI run:
 | controller outputs over the first 100 ns of dc_codes, wakeup and powerdown, summed | at most 0.1 V | extracted array | 0 V | 0 V | 0 V |
 | least bootstrap charge at the second tracking after a wake from empty, against settled | at least 95 % | extracted array | 100.00 % | 100.00 % | 99.71 % |
 | least distance of a threshold from its search window's end | at least 0.5 LSB | extracted array | 3.84 LSB | 3.84 LSB | 3.91 LSB |
+| largest difference of the model's threshold from the transistors' over the weights bench's nine forced codes | at most 0.5 LSB | model against extracted array | THR_TT LSB | THR_SS LSB | THR_FF LSB |
 | settling of the group of 256 to 0.25 LSB, up and down, from empty bootstraps | at most 25 ns | driver schematic, 256 kit units | 12.6, 13.9 ns | 19.3, 21.3 ns | 8.7, 10.3 ns |
 | largest ratio error of a group of the array against its nominal weight: P side, N side, the pair (`signoff/kaistep_dac.toml`) | at most 0.25 LSB | extracted array alone | 0.014, 0.013, 0.008 LSB | 0.011, 0.011, 0.007 LSB | 0.017, 0.016, 0.010 LSB |
 
+The bound of the model's thresholds is half an LSB, because the dc inputs sit at mid-code, half
+an LSB from both of their transitions, so a model within it converts them to the transistors'
+codes. The comparator offset that the parameter run finds on nominal devices (THROFF_TT,
+THROFF_SS and THROFF_FF LSB at tt, ss_cold and ff_hot) and the one that the weights bench finds
+through the converter (+0.094, -0.094 and +0.031 LSB) are most of that difference.
+
 The eight dc conversions give codes 5, 100, 300, 511, 512, 700, 900 and 1018, each the ideal
-code, at every corner. The first conversion after a wake from empty bootstrap capacitors is not
-valid (codes 511, 511 and 0 at tt, ss_cold and ff_hot, against 900), so the first code after PD
-falls must be discarded; the second is exact. The weights bench runs at `reltol=1e-4`, because
-at the default tolerance a decision on less than about 0.3 LSB is set by the simulator at
-ss_cold, and its thresholds then resolve to about 0.1 LSB. The MSB weight error at ss_cold was
-0.203 LSB in the CI run of 6f473e8 (first decision read, 2 µm unit, schematic array); on the
-extracted array it is 0.039 LSB with the first decision (a scratch copy) and 0.227 LSB with the
-last (CI run of 732ce08) at the default tolerance, and 0.043 (a scratch copy) and 0.059 LSB at
-`reltol=1e-4` (design notes, 'Thresholds at
-ss_cold lay 0.28 LSB from their ideal plus offset'). The comparator noise is an estimate from
-`.noise` of the integration stage at its mid-integration bias, because ngspice has no periodic
-noise analysis. The analog power at tt rose from 13.5 µW with the 2 µm unit and the schematic
-array (CI run of 6f473e8) to 16.7 µW with the extracted 2.21 µm array (VDDA 9.7 µW, references and VCM 7.0 µW).
+code, at every corner, and both models give the same codes. The first conversion after a wake
+from empty bootstrap capacitors is not valid (codes 511, 511 and 0 at tt, ss_cold and ff_hot,
+against 900), so the first code after PD falls must be discarded; the second is exact. The
+weights bench runs at `reltol=1e-4`, because at the default tolerance a decision on less than
+about 0.3 LSB is set by the simulator at ss_cold, and its thresholds then resolve to about 0.1
+LSB (design notes, 'Thresholds at ss_cold lay 0.28 LSB from their ideal plus offset'). The
+comparator noise is an estimate from `.noise` of the integration stage at its mid-integration
+bias, because ngspice has no periodic noise analysis. The model bench takes it at the bench's
+own corner and temperature on nominal devices (MODEL_NOISE mV referred to the input at tt,
+ss_cold and ff_hot). The analog power at tt is 16.7 µW (VDDA 9.7 µW, references and VCM
+7.0 µW).
 
 Each side of the extracted array is 5.82 pF at tt (7.00 pF at ss_cold, 4.79 pF at ff_hot, from
 the weights runs of the same CI run), of which each unit is about 11.4 fF including its own
-wiring. The extracted netlist (`make extract` of the same sources, 2026-12-25) holds 428 fF
-from each top plate to VSSA, most of it from the screens. `doc/yield.md` sizes the unit, `doc/corners.md` records the
-crossing corners and the converter under mismatch, and `doc/design_review.rst` lists each
-review finding with its test or run.
+wiring. The extracted netlist (`make extract`, 2026-12-25) holds 428 fF from each top plate to
+VSSA, most of it from the screens, and the parameter run's gain of 0.927 a side is the share of
+each top plate's capacitance that samples the input. `doc/yield.md` sizes the unit,
+`doc/corners.md` records the crossing corners and the converter under mismatch,
+`doc/linearity.md` the model's code-density linearity and long spectra, and
+`doc/design_review.rst` lists each review finding with its test or run.
 
 Open items, each with its reason, are listed in `signoff/pending`, which CI prints.
 

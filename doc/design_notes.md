@@ -258,3 +258,21 @@ Each failure met while building the converter, with its cause and its fix. Newes
   moved by up to 0.14 LSB, opposite on the two sides. The run is 0.78 µs and took 38 s of CPU
   time at tt alone and about 52 s with three runs side by side; its CPU time is printed by
   every bench that runs it.
+
+## CI took 53 minutes once the model and the flow were in
+
+- Seen: the CI run of cf67df5 (clean clone, empty HOME, 2026-12-25) ended SIGNOFF PASS for
+  both configurations but took 52 min 41 s against the 45-minute limit. Its weights runs took
+  37 to 38 s of CPU time a conversion, against 26 to 29 s in the CI run of d14f259, started six
+  minutes in behind the 60 runs of the rows before them, and the faults check took another 9
+  minutes.
+- Cause: the fifteen model runs, the dc_codes parameter runs and the flow on two cores ran
+  beside the weights runs at first, and every weights conversion ran at `reltol=1e-4` from
+  start to end, where only the decision that the search reads needs it.
+- Fix: the weights bench runs its conversions at the default tolerance and only the
+  comparator's evaluation in cycle 14 at `reltol=1e-4`, as the parameter run does
+  (`Converter(decision_reltol=...)`), and the flow bench runs on one core. A conversion then
+  took 15 to 18 s of CPU time at tt alone (scratch profile, 2026-12-25). In scratch searches on
+  the header and extracted cells of that CI run, the thresholds of FORCE[9:1] = 256, 255, 128
+  and 127 lay within 0.125 LSB of the full-tolerance ones at tt and ss_cold, two steps of the
+  search's 0.0625 LSB interval.
