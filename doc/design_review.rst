@@ -132,9 +132,8 @@ trial runs. Each row names the test or run that covers it.
      - The model's fault becomes the drivers of the groups of 16 and 32 swapped on the P side,
        caught through the weights of the model's parameter run.
      - The fault ``drivers_16_32_swapped`` (``tests/faults/drivers_16_32_swapped.patch``),
-       caught by ``sndr_model`` in the faults check of ``signoff run``: 31.2 dB at ff_hot in
-       every sample, against 60.3 dB without it (``signoff sim ... model --corner ff_hot`` on a
-       patched copy, 2026-12-25).
+       caught by ``sndr_model`` in the faults check of the CI run of c0376fe: 31.2 dB at every
+       corner and sample, against 60.3 dB at least without it.
    * - 16
      - The unit was not frozen: the yield equation allows 2.58 % for 99 % at ENOB 9.5 and the
        array's Monte Carlo 1.35 %, and the 2 µm unit gave 98.5 %.
@@ -158,7 +157,8 @@ trial runs. Each row names the test or run that covers it.
        steps, and the offset is referred to the input by the same gain.
      - ``tests/test_parameters.py`` (a synthetic array with 0.5 pF of top-plate parasitic and a
        dummy, and both slips shown caught); ``model_agreement`` in dc_codes at every corner
-       (0 LSB, the code 1018 included).
+       (0 LSB, the code 1018 included, CI run of c0376fe) and the own row
+       ``model_thresholds`` (at most 0.167 LSB).
    * - 19
      - The layout pitch did not follow from the rules: 3.5 µm leaves 1.02 µm between 2.21 µm
        MIM bottom plates, against capm.2b's 1.2 µm.

@@ -80,7 +80,7 @@ class ParameterRun:
     LINES = (["track", "topsw", "hiz", "chgen", "cmpen"]
              + [f"up{group}" for group in GROUPS] + [f"dn{group}" for group in GROUPS])
 
-    def __init__(self, header, netlist, folder, vdd, vcm, vrefp, vrefm, end=1.6e-6, step=1e-9, reltol=None):
+    def __init__(self, header, netlist, folder, vdd, vcm, vrefp, vrefm, end=1.6e-6):
         self.folder = Path(folder)
         self.vdd, self.vcm, self.vrefp, self.vrefm = vdd, vcm, vrefp, vrefm
         self.sources = {f"v{line}": Source(0.0, LINE_EDGE) for line in self.LINES}
@@ -104,9 +104,10 @@ class ParameterRun:
                  "+ " + " ".join(f"up{group}" for group in GROUPS),
                  "+ " + " ".join(f"dn{group}" for group in GROUPS) + " cmp kaistep_analog",
                  *_start_lines(),
-                 ".options klu method=gear" + (f" reltol={reltol:g}" if reltol else ""),
+                 ".options klu method=gear",
                  ".save v(topp) v(topn) v(cmp)",
-                 f".tran {step:g} {end:.6e}", ".end"]
+                 # The converter decks' step: at 2 ns the weights came out 15 % wrong (design notes).
+                 f".tran 1n {end:.6e}", ".end"]
         self.spice = Ngspice(self.folder / "parameters.log", self.sources)
         self.spice.command("set num_threads=1")
         self.spice.load(lines)

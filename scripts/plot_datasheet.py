@@ -49,9 +49,11 @@ def power_split(spec):
 
 def draw_wakeup(found, path):
     figure, axes = plt.subplots(figsize=(5, 3))
-    for corner, marker in zip(CORNERS, "osd"):
+    # Equal codes at two corners would hide one line, so each has its own style and size.
+    for corner, marker, style, size in zip(CORNERS, "osd", ("-", "--", ":"), (11, 7, 5)):
         times = [(instant - PD_FALLS) * 1e6 for instant, _, _ in found[corner]]
-        axes.plot(times, [code for _, _, code in found[corner]], marker=marker, label=corner)
+        axes.plot(times, [code for _, _, code in found[corner]], marker=marker, linestyle=style,
+                  markersize=size, markerfacecolor="none", label=corner)
     axes.set_xlabel("sampling instant after PD falls (µs)")
     axes.set_ylabel("code")
     axes.set_title("Codes after a wake from empty bootstraps, input at code 900", fontsize=9)
@@ -63,7 +65,7 @@ def draw_wakeup(found, path):
 
 
 def draw_power(split, path):
-    figure, axes = plt.subplots(figsize=(5, 3))
+    figure, axes = plt.subplots(figsize=(5.5, 3))
     bottom = [0.0] * len(CORNERS)
     for name in ("VDDA", "VREFP", "VREFM", "VCM"):
         values = [split[corner][name] for corner in CORNERS]
@@ -71,7 +73,7 @@ def draw_power(split, path):
         bottom = [low + value for low, value in zip(bottom, values)]
     axes.set_ylabel("power at 1 MS/s (µW)")
     axes.set_title("Analog power by supply and reference, dc_codes", fontsize=9)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1))
     figure.tight_layout()
     figure.savefig(path, dpi=80)
     plt.close(figure)

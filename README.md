@@ -143,9 +143,9 @@ Every converter figure below simulates the extracted DAC array (`signoff extract
 are not drawn. The comparator and driver rows run those blocks' schematics alone, and the array's
 own row runs the extracted array alone. The model's figures come from the model with the
 parameters of a transistor run of that kind at the same corner and sample. The rows' figures
-come from the CI run of commit CIRUN (`.ci/run` on a clean clone with an empty HOME, 2026-12-25),
-which ended SIGNOFF CIVERDICT for `signoff/kaistep.toml` and SIGNOFF PASS for
-`signoff/kaistep_dac.toml`. Analog power and comparator offset at ss_cold and ff_hot, which
+come from the CI run of commit c0376fe (`.ci/run` on a clean clone with an empty HOME, 2026-12-25),
+which ended SIGNOFF PASS for both `signoff/kaistep.toml` and `signoff/kaistep_dac.toml`, with
+all four planted faults caught. Analog power and comparator offset at ss_cold and ff_hot, which
 their rows take at tt only, come from the same run's dc_codes and from `make offset-corners`
 (2026-12-25, `doc/corners.md`). Power is the sum over VDDA, VREFP, VREFM and VCM of voltage
 times average current. `doc/datasheet.md` gives the same figures with their conditions.
@@ -159,8 +159,8 @@ times average current. `doc/datasheet.md` gives the same figures with their cond
 | powerdown_current | 200 nA | extracted array | 1.27 nA | 0.72 nA | 8.16 nA | met |
 | comparator_offset_sigma, 30 fixed seeds | 6 mV | comparator schematic | 3.11 mV | 3.01 mV | 3.14 mV | met |
 | comparator_noise at 85 °C, .noise estimate | 0.6 mV | comparator schematic | 0.267 mV | 0.244 mV | 0.282 mV | met |
-| sndr_model near Nyquist, least of five samples | 56 dB (59 dB stretch) | model | SNDR_TT dB | SNDR_SS dB | SNDR_FF dB | met |
-| msb_weight_error through test mode | 0.3 LSB | extracted array | 0.082 LSB | 0.059 LSB | 0.024 LSB | met |
+| sndr_model near Nyquist, least of five samples | 56 dB (59 dB stretch) | model | 60.7 dB | 60.9 dB | 60.3 dB | met |
+| msb_weight_error through test mode | 0.3 LSB | extracted array | 0.010 LSB | 0.083 LSB | 0.009 LSB | met |
 | model_agreement, eight dc conversions | 1 LSB | model against extracted array | 0 LSB | 0 LSB | 0 LSB | met |
 | sv_model_agreement (stretch) | 1 LSB | SV model against extracted array | 0 LSB | 0 LSB | 0 LSB | met |
 | logic_bench_failures, logic_reset_unknowns | 0, 0 | RTL with the SV model | 0, 0 | | | met |
@@ -168,8 +168,8 @@ times average current. `doc/datasheet.md` gives the same figures with their cond
 
 The controller's power at 16 MHz, from the flow's routed netlist with the activity of 300
 simulated conversions at the typical Liberty, is 78.1 µW, so the macro takes 97.1 µW at ff_hot,
-where the model's SNDR is least (SNDR_FF dB, ENOB ENOB_FF). The Walden figure of merit there,
-P / (2^ENOB fs), is FOM_FF fJ a conversion step, of which the analog part is FOM_ANALOG fJ.
+where the model's SNDR is least (60.3 dB, ENOB 9.72). The Walden figure of merit there,
+P / (2^ENOB fs), is 115 fJ a conversion step, of which the analog part is 22.5 fJ.
 The controller's 403 cells (105 of them taps) are 3,256 µm² of cell area in a core of 8,175 µm².
 
 The project's own rows, from the same CI run:
@@ -178,27 +178,31 @@ The project's own rows, from the same CI run:
 |---|---|---|---|---|---|
 | controller outputs over the first 100 ns of dc_codes, wakeup and powerdown, summed | at most 0.1 V | extracted array | 0 V | 0 V | 0 V |
 | least bootstrap charge at the second tracking after a wake from empty, against settled | at least 95 % | extracted array | 100.00 % | 100.00 % | 99.71 % |
-| least distance of a threshold from its search window's end | at least 0.5 LSB | extracted array | 3.84 LSB | 3.84 LSB | 3.91 LSB |
-| largest difference of the model's threshold from the transistors' over the weights bench's nine forced codes | at most 0.5 LSB | model against extracted array | THR_TT LSB | THR_SS LSB | THR_FF LSB |
+| least distance of a threshold from its search window's end | at least 0.5 LSB | extracted array | 3.97 LSB | 3.84 LSB | 3.97 LSB |
+| largest difference of the model's threshold from the transistors' over the weights bench's nine forced codes | at most 0.5 LSB | model against extracted array | 0.111 LSB | 0.167 LSB | 0.043 LSB |
 | settling of the group of 256 to 0.25 LSB, up and down, from empty bootstraps | at most 25 ns | driver schematic, 256 kit units | 12.6, 13.9 ns | 19.3, 21.3 ns | 8.7, 10.3 ns |
 | largest ratio error of a group of the array against its nominal weight: P side, N side, the pair (`signoff/kaistep_dac.toml`) | at most 0.25 LSB | extracted array alone | 0.014, 0.013, 0.008 LSB | 0.011, 0.011, 0.007 LSB | 0.017, 0.016, 0.010 LSB |
 
 The bound of the model's thresholds is half an LSB, because the dc inputs sit at mid-code, half
 an LSB from both of their transitions, so a model within it converts them to the transistors'
-codes. The comparator offset that the parameter run finds on nominal devices (THROFF_TT,
-THROFF_SS and THROFF_FF LSB at tt, ss_cold and ff_hot) and the one that the weights bench finds
-through the converter (+0.094, -0.094 and +0.031 LSB) are most of that difference.
+codes. The parameter run's offset on nominal devices (+0.045, -0.091 and -0.019 LSB at tt,
+ss_cold and ff_hot) and the weights bench's through the converter (-0.031, -0.094 and +0.031
+LSB) differ by at most 0.08 LSB. At ss_cold the transistors' seven narrow thresholds lie 0.16
+LSB above their ideal plus the offset found at FORCE[9:1] = 256, and the model's do not, which
+gives the 0.167 LSB there. This is the band in which the simulator sets a small-input decision
+at ss_cold (design notes, 'Thresholds at ss_cold lay 0.28 LSB from their ideal plus offset').
 
 The eight dc conversions give codes 5, 100, 300, 511, 512, 700, 900 and 1018, each the ideal
 code, at every corner, and both models give the same codes. The first conversion after a wake
 from empty bootstrap capacitors is not valid (codes 511, 511 and 0 at tt, ss_cold and ff_hot,
 against 900), so the first code after PD falls must be discarded; the second is exact. The
-weights bench runs at `reltol=1e-4`, because at the default tolerance a decision on less than
-about 0.3 LSB is set by the simulator at ss_cold, and its thresholds then resolve to about 0.1
-LSB (design notes, 'Thresholds at ss_cold lay 0.28 LSB from their ideal plus offset'). The
+weights bench runs the comparator's evaluation in cycle 14, the decision that its search reads,
+at `reltol=1e-4`, because at the default tolerance a decision on less than about 0.3 LSB is set
+by the simulator at ss_cold (design notes, 'Thresholds at ss_cold lay 0.28 LSB from their ideal
+plus offset' and 'CI took 53 minutes once the model and the flow were in'). The
 comparator noise is an estimate from `.noise` of the integration stage at its mid-integration
 bias, because ngspice has no periodic noise analysis. The model bench takes it at the bench's
-own corner and temperature on nominal devices (MODEL_NOISE mV referred to the input at tt,
+own corner and temperature on nominal devices (0.243, 0.187 and 0.309 mV referred to the input at tt,
 ss_cold and ff_hot). The analog power at tt is 16.7 µW (VDDA 9.7 µW, references and VCM
 7.0 µW).
 
@@ -211,7 +215,8 @@ each top plate's capacitance that samples the input. `doc/yield.md` sizes the un
 `doc/linearity.md` the model's code-density linearity and long spectra, and
 `doc/design_review.rst` lists each review finding with its test or run.
 
-Open items, each with its reason, are listed in `signoff/pending`, which CI prints.
+`signoff/pending`, which CI prints, lists what is not built or not met, and is empty: every
+row and block of the specification is built and met.
 
 ## Use
 
@@ -257,21 +262,30 @@ controls, 12 result bits), because the Icarus shim of d_cosim drops ports wider 
 
 ## Bench wall times
 
-From the CI run of commit f024804 (2026-12-25), with up to eight runs side by side on 8 cores,
+From the CI run of commit c0376fe (2026-12-25), with up to eight runs side by side on 8 cores,
 except `bootstrap_start`, which CI does not run (`signoff sim`, 2026-12-25).
 
 | Bench | Corner | Work | Wall time |
 |---|---|---|---|
-| dc_codes | tt | 8 conversions | 3.3 min (25 s a conversion) |
-| wakeup | tt | 4 conversions after power-down | 1.9 min |
-| powerdown | tt | 2 µs with PD high | 30 s |
-| comparator_offset | tt | one of 30 samples, at `reltol=1e-5` | 17 to 27 s |
-| comparator_noise | tt | .noise at 85 °C | 4 s |
-| weights | tt | 58 test-mode conversions at `reltol=1e-4` | 26 min (26.8 s of CPU time a conversion, 0.45 core-minutes against a budget of 0.5) |
-| driver_settling | tt | 800 ns | 33 s |
-| dac_array and the rest of `signoff/kaistep_dac.toml` | all three | DRC, LVS, extraction, three ac runs, the fault | under 30 s for the whole configuration |
+| dc_codes | each | 8 conversions, the parameter run and both models | 4.4 to 5.2 min |
+| wakeup | each | 4 conversions after power-down | 2.5 to 2.6 min |
+| powerdown | each | 2 µs with PD high | 43 to 46 s |
+| comparator_offset | tt | one of 30 samples, at `reltol=1e-5` | 18 to 27 s |
+| comparator_noise | each | .noise at 85 °C | 4 to 5 s |
+| model | each | one of 15 samples: the parameter run, the noise deck and a 4096-point record | 41 to 62 s |
+| weights | each | 58 test-mode conversions and the parameter run | 18 to 20 min (18.2 to 19.8 s of CPU time a conversion) |
+| driver_settling | each | 800 ns | 36 to 42 s |
+| logic | none | the logic bench and the reset test in Icarus | 1 s |
+| flow | none | the stock flow on one core, three report sessions | 2.7 min |
+| dac_array and the rest of `signoff/kaistep_dac.toml` | all three | DRC, LVS, extraction, three ac runs, the fault | under 1 min for the whole configuration |
 | bootstrap_start | ss_cold | sampling front end from empty bootstraps | 12 s |
 
+The parameter run took 34 to 57 s of CPU time in each of the 18 runs of dc_codes and the model
+bench, and 34 to 49 s in the weights runs, against its budget of one core-minute. Alone at tt it
+takes 38 s, of which reading the models and the netlist is 11 to 17 s (design notes, 'Parameter
+run cost more than a core-minute').
+
 CI runs both configurations side by side and every bench at the three corners side by side. In
-the CI run of f024804, `make test` took 31.5 minutes on 8 cores, most of it the three weights
-runs, and the faults check added 68 s at its end.
+the CI run of c0376fe, `make test` took 33.0 minutes on 8 cores: the spec check 25.9 minutes,
+most of it the three weights runs, which start 5.5 minutes in behind the runs of the rows before
+them, and the faults check 6.9 minutes at its end.

@@ -77,7 +77,7 @@ The characteristics below were simulated at three corners:
 
 ## Characteristics
 
-Every figure comes from the CI run of commit CIRUN (`.ci/run` on a clean clone with an empty
+Every figure comes from the CI run of commit c0376fe (`.ci/run` on a clean clone with an empty
 HOME, 2026-12-25), except where a row names another run. The netlist column says what was
 simulated: the whole converter on transistors with the drawn and extracted DAC array and the
 other blocks' schematics (extracted array), a block's schematic alone (schematic), or the
@@ -97,16 +97,16 @@ behavioural model with the parameters of a transistor run at the same corner and
 | power-down current | at most 200 nA | extracted array | 1.27 nA | 0.72 nA | 8.16 nA |
 | comparator offset, sigma of 30 mismatch samples | at most 6 mV | schematic | 3.11 mV | 3.01 mV | 3.14 mV |
 | comparator noise at 85 °C, .noise estimate | at most 0.6 mV | schematic | 0.267 mV | 0.244 mV | 0.282 mV |
-| SNDR at 499.76 kHz, -0.5 dBFS, least of five mismatch samples | at least 56 dB (59 dB stretch) | model | SNDR_TT dB | SNDR_SS dB | SNDR_FF dB |
-| ENOB, least of five samples | | model | ENOB_TT | ENOB_SS | ENOB_FF |
-| INL and DNL by code density, worst of five samples | | model | LIN_TT | LIN_SS | LIN_FF |
-| MSB weights recovered through test mode against the extracted capacitances | within 0.3 LSB | extracted array | 0.082 LSB | 0.059 LSB | 0.024 LSB |
+| SNDR at 499.76 kHz, -0.5 dBFS, least of five mismatch samples | at least 56 dB (59 dB stretch) | model | 60.7 dB | 60.9 dB | 60.3 dB |
+| ENOB, least of five samples | | model | 9.78 | 9.83 | 9.72 |
+| INL and DNL by code density, worst of five samples | | model | INL -0.071 to +0.076, DNL -0.040 to +0.062 LSB | INL -0.065 to +0.065, DNL -0.028 to +0.066 LSB | INL -0.078 to +0.077, DNL -0.039 to +0.072 LSB |
+| MSB weights recovered through test mode against the extracted capacitances | within 0.3 LSB | extracted array | 0.010 LSB | 0.083 LSB | 0.009 LSB |
 | model codes against the transistors', eight dc inputs | within 1 LSB | model | 0 LSB | 0 LSB | 0 LSB |
 | SV model codes against the transistors', eight dc inputs | within 1 LSB (stretch) | SV model | 0 LSB | 0 LSB | 0 LSB |
 | controller's self-checking bench, failed checks | 0 | RTL with the SV model | 0 | | |
 | controller's outputs unknown in the reset test | 0 | RTL | 0 | | |
 | controller routed: violations, setup and hold slack with 5 % derate | 0, at least 0 ns, at least 0 ns | routed controller, slow and fast Liberty | 0, 2.764 ns, 0.159 ns | | |
-| Walden figure of merit, analog and controller | | model ENOB, extracted array and flow power | FOM_TT fJ | FOM_SS fJ | FOM_FF fJ |
+| Walden figure of merit P / (2^ENOB fs), analog and controller | | model ENOB, extracted array and flow power | 108 fJ a step | 103 fJ a step | 115 fJ a step |
 
 The comparator offset at ss_cold and ff_hot is from `make offset-corners` (2026-12-25), because
 its row takes the 30 samples at tt only. The controller's power is reported at the typical
@@ -125,7 +125,7 @@ schematics with junction areas, and their layout and its parasitics are not in t
 ![Spectrum](kaistep_spectrum.png)
 
 Figure 1. The model's spectrum near Nyquist at ff_hot, the corner of least SNDR, in its sample
-of least SNDR (65,536 points, `make linearity` on the parameters of the CI run of CIRUN).
+of least SNDR (65,536 points, `make linearity` on the parameters of the CI run of c0376fe).
 
 ![INL and DNL](kaistep_inl_dnl.png)
 
@@ -134,11 +134,11 @@ Figure 2. INL and DNL by code density at the same corner and sample.
 ![Codes after PD falls](kaistep_wakeup_codes.png)
 
 Figure 3. Codes of the four conversions after PD falls, from empty bootstrap capacitors, with
-the input at code 900 (wakeup bench of the CI run of CIRUN). The first is discarded.
+the input at code 900 (wakeup bench of the CI run of c0376fe). The first is discarded.
 
 ![Power](kaistep_power.png)
 
-Figure 4. Analog power at 1 MS/s by supply and reference (dc_codes of the CI run of CIRUN).
+Figure 4. Analog power at 1 MS/s by supply and reference (dc_codes of the CI run of c0376fe).
 
 ![DAC array](kaistep_dac_layout.png)
 

@@ -256,8 +256,9 @@ Each failure met while building the converter, with its cause and its fix. Newes
   0.001 mV at tt, ss_cold and ff_hot (scratch runs on nominal devices, 2026-12-25). The pair's
   weights agreed with those of the up-and-back steps within 0.01 LSB, while each side's MSB
   moved by up to 0.14 LSB, opposite on the two sides. The run is 0.78 µs and took 38 s of CPU
-  time at tt alone and about 52 s with three runs side by side; its CPU time is printed by
-  every bench that runs it.
+  time at tt alone. In the CI run of cf67df5 it took 45 to 69 s with the machine full, and in
+  the CI run of c0376fe, once the weights runs no longer ran at the tight tolerance throughout,
+  34 to 57 s. Every bench that runs it prints its CPU time.
 
 ## CI took 53 minutes once the model and the flow were in
 
@@ -275,4 +276,7 @@ Each failure met while building the converter, with its cause and its fix. Newes
   took 15 to 18 s of CPU time at tt alone (scratch profile, 2026-12-25). In scratch searches on
   the header and extracted cells of that CI run, the thresholds of FORCE[9:1] = 256, 255, 128
   and 127 lay within 0.125 LSB of the full-tolerance ones at tt and ss_cold, two steps of the
-  search's 0.0625 LSB interval.
+  search's 0.0625 LSB interval. The CI run of c0376fe then took 33 min 0 s, its weights runs 18
+  to 20 minutes at 18.2 to 19.8 s of CPU time a conversion, with the MSB weight error at 0.010,
+  0.083 and 0.009 LSB (0.082, 0.059 and 0.024 LSB at the full tolerance in the CI run of
+  cf67df5).
