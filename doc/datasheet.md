@@ -52,8 +52,9 @@ cycle 5 (1 puts the P side's group at VREFP and the N side's at VREFM), and the 
 decides in each of cycles 5 to 14 on that charge. DEC shows each decision and CODE repeats
 FORCE. The threshold of FORCE[9:1] = F lies between codes 2F and 2F + 1, so a tester that
 searches the input for the last decision (cycle 14) of eight forced codes recovers the four MSB
-weights, w_k = (1024 - 2 - higher weights + D_k) / 2, with D_k the difference of the thresholds of
-(bit k = 1, lower bits 0) and (bit k = 0, lower bits 1).
+weights, w_k = (1024 - 2 - higher weights + D_k) / 2 in LSB of the code (nominally 512, 256, 128
+and 64), with D_k the difference of the thresholds of (bit k = 1, lower bits 0) and (bit k = 0,
+lower bits 1), and 2 the dummy unit's nominal weight.
 
 ## Operating conditions
 

@@ -34,9 +34,10 @@ Each failure met while building the converter, with its cause and its fix. Newes
   comparator was built and was not kept.
 - Cause: not analysed further. The deck refuses a bias that is unbalanced or near a rail at its
   mid-integration instant, and without the capacitors the integration is far shorter.
-- Fix: none to the deck, which is right to refuse such a bias. The planted fault must be aimed
-  at a row that it moves (the offset or the model's SNDR); it stays in `signoff/pending` until
-  the model exists.
+- Fix: none to the deck, which is right to refuse such a bias. The planted faults are aimed at
+  rows that they move: the comparator's pair at its default size fails the offset, and the
+  drivers of the groups of 16 and 32 swapped on the P side fail the model's SNDR (31.2 dB in the
+  faults check of the CI run of c0376fe).
 
 ## Controller's outputs reach ngspice in two vectors
 
