@@ -120,8 +120,9 @@ trial runs. Each row names the test or run that covers it.
      - high
      - The search reads the last decision of the conversion (cycle 14). The remaining 0.28 LSB
        was traced to the simulator's tolerance on the comparator's small-input decision, not to
-       the circuit, and the weights bench runs at ``reltol=1e-4`` (design notes, 'Thresholds at
-       ss_cold lay 0.28 LSB from their ideal plus offset').
+       the circuit, and the weights bench runs the comparator's evaluation of that decision at
+       ``reltol=1e-4`` (design notes, 'Thresholds at ss_cold lay 0.28 LSB from their ideal plus
+       offset' and 'CI took 53 minutes once the model and the flow were in').
      - ``weights`` at every corner, with the row ``msb_weight_error`` against weights computed
        from the extracted array; the ss_cold figures before and after are in the design notes
        and the README.

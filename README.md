@@ -215,8 +215,9 @@ each top plate's capacitance that samples the input. `doc/yield.md` sizes the un
 `doc/linearity.md` the model's code-density linearity and long spectra, and
 `doc/design_review.rst` lists each review finding with its test or run.
 
-`signoff/pending`, which CI prints, lists what is not built or not met, and is empty: every
-row and block of the specification is built and met.
+`signoff/pending`, which CI prints, lists what is not built or not met. Every row and block of
+the specification is built and met, and the one item left is the parameter run's CPU time
+(below).
 
 ## Use
 
@@ -280,12 +281,15 @@ except `bootstrap_start`, which CI does not run (`signoff sim`, 2026-12-25).
 | dac_array and the rest of `signoff/kaistep_dac.toml` | all three | DRC, LVS, extraction, three ac runs, the fault | under 1 min for the whole configuration |
 | bootstrap_start | ss_cold | sampling front end from empty bootstraps | 12 s |
 
-The parameter run took 34 to 57 s of CPU time in each of the 18 runs of dc_codes and the model
-bench, and 34 to 49 s in the weights runs, against its budget of one core-minute. Alone at tt it
-takes 38 s, of which reading the models and the netlist is 11 to 17 s (design notes, 'Parameter
-run cost more than a core-minute').
+The parameter run took 34 to 57 s of CPU time in each of the 21 runs of dc_codes, the model
+bench and the weights bench in the CI run of c0376fe, but 41 to 72 s in the CI run of 9f02511
+on the same code, against its budget of one core-minute, so the budget is not always met with
+the machine full (`signoff/pending`). Alone at tt it takes 38 s, of which reading the models and
+the netlist is 11 to 17 s (design notes, 'Parameter run cost more than a core-minute').
 
 CI runs both configurations side by side and every bench at the three corners side by side. In
 the CI run of c0376fe, `make test` took 33.0 minutes on 8 cores: the spec check 25.9 minutes,
 most of it the three weights runs, which start 5.5 minutes in behind the runs of the rows before
-them, and the faults check 6.9 minutes at its end.
+them, and the faults check 6.9 minutes at its end. The CI run of 9f02511, with the same code and
+the same figures, took 38.5 minutes (spec check 31.6, weights 23.5 to 25.5 minutes, faults 6.8),
+so the wall time varies by about a sixth between runs on this machine.

@@ -259,7 +259,9 @@ Each failure met while building the converter, with its cause and its fix. Newes
   moved by up to 0.14 LSB, opposite on the two sides. The run is 0.78 µs and took 38 s of CPU
   time at tt alone. In the CI run of cf67df5 it took 45 to 69 s with the machine full, and in
   the CI run of c0376fe, once the weights runs no longer ran at the tight tolerance throughout,
-  34 to 57 s. Every bench that runs it prints its CPU time.
+  34 to 57 s, but 41 to 72 s in the CI run of 9f02511 on the same code. The budget is therefore
+  not always met with the machine full, and stays in `signoff/pending`. Every bench that runs
+  it prints its CPU time.
 
 ## CI took 53 minutes once the model and the flow were in
 
