@@ -1,7 +1,6 @@
 """Eight dc conversions of the whole converter, then both models on the same inputs."""
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kaistep.codes import MeasureError, columns, conversions, ideal_code, read_table  # noqa: E402
 from kaistep.converter import deck_lines, signoff_paths  # noqa: E402
 from kaistep.model import Model  # noqa: E402
+from kaistep.ngshared import SimulationError, batch  # noqa: E402
 from kaistep.parameters import measure, print_report  # noqa: E402
 from kaistep.sv_model import sv_codes  # noqa: E402
 
@@ -20,13 +20,7 @@ MEASURES = ["i_vdda", "i_vrefp", "i_vrefm", "i_vcm", "analog_power_uw", "start_c
 
 def run_deck(header, netlist, folder):
     """The converter deck; returns its measures."""
-    deck = folder / DECK.name
-    deck.write_text("\n".join(deck_lines(DECK, header, netlist, folder)) + "\n")
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
-    log = run.stdout + run.stderr
-    (folder / "dc_codes.log").write_text(log)
-    if run.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)", log):
-        raise MeasureError(f"the converter deck failed (exit {run.returncode}), see dc_codes.log")
+    log = batch(folder, "dc_codes", "\n".join(deck_lines(DECK, header, netlist, folder)) + "\n", timeout=1800)
     found = {}
     for name, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", log):
         found.setdefault(name, []).append(value)
@@ -76,5 +70,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except MeasureError as error:
+    except (MeasureError, SimulationError) as error:
         sys.exit(f"dc_codes: {error}")

@@ -1,7 +1,6 @@
 """Recovers the four MSB weights through test mode and holds them to the DAC's capacitances."""
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -9,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kaistep.converter import LSB, Converter, signoff_paths  # noqa: E402
 from kaistep.model import Model  # noqa: E402
+from kaistep.ngshared import batch, with_cells  # noqa: E402
 from kaistep.parameters import measure_in_child  # noqa: E402
 from kaistep.weights import computed, recover, search, weight_error, window_margin  # noqa: E402
 
@@ -39,14 +39,7 @@ def dac_capacitances(header, netlist, folder):
 
     The array's own deck (benches/dac_array.sp) is run again on the same header and netlist.
     """
-    body = CAPACITANCE_DECK.read_text().split("\n", 1)
-    deck = Path(folder) / "dac_capacitance.sp"
-    deck.write_text(f"{body[0]}\n.include {header}\n.include {netlist}\n{body[1]}")
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
-    (Path(folder) / "dac_capacitance.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"(?im)^\s*error", run.stdout + run.stderr):
-        raise RuntimeError(f"the capacitance deck failed (exit {run.returncode}), see dac_capacitance.log")
-    return parse_capacitances(run.stdout)
+    return parse_capacitances(batch(folder, "dac_capacitance", with_cells(CAPACITANCE_DECK, header, netlist)))
 
 
 def switched(own, cross):

@@ -2,6 +2,9 @@
 import bisect
 import ctypes
 import os
+import re
+import subprocess
+from pathlib import Path
 
 LIBRARY = os.environ.get("NGSPICE_LIBRARY", "libngspice.so")
 
@@ -146,3 +149,25 @@ class Ngspice:
         self.log.flush()
         if self.errors or self.exited not in (None, 0):
             raise SimulationError(f"ngspice failed while {doing}: {'; '.join(self.errors[:3]) or self.exited}")
+
+
+def with_cells(deck, header, netlist):
+    """A deck's text with the sign-off header and cell netlist included under its title line."""
+    title, body = Path(deck).read_text().split("\n", 1)
+    return f"{title}\n.include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n{body}"
+
+
+def batch(folder, name, text, timeout=600):
+    """ngspice -b on `text` written as folder/name.sp; returns its log, which is kept as name.log.
+
+    A non-zero exit or an error line in the log raises SimulationError.
+    """
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                         timeout=timeout)
+    log = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(log)
+    if run.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)", log):
+        raise SimulationError(f"the deck {name}.sp failed (exit {run.returncode}), see {name}.log")
+    return log

@@ -6,7 +6,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from kaistep.ngshared import Ngspice, SimulationError, Source
+from kaistep.ngshared import Ngspice, SimulationError, Source, batch, with_cells
 
 ROOT = Path(__file__).resolve().parent.parent
 FULL_SCALE = 1024
@@ -283,14 +283,7 @@ def comparator_noise(header, netlist, folder):
     nominal = re.sub(r"(?im)^(\.param\s+mc_mm_switch\s*=\s*)1\b", r"\g<1>0", text)
     noise_header = Path(folder).resolve() / "noise_header.spice"
     noise_header.write_text(nominal)
-    body = (ROOT / "benches" / "comparator_noise.sp").read_text().split("\n", 1)
-    deck = Path(folder) / "comparator_noise.sp"
-    deck.write_text(f"{body[0]}\n.include {noise_header}\n.include {Path(netlist).resolve()}\n{body[1]}")
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
-    log = run.stdout + run.stderr
-    (Path(folder) / "comparator_noise.log").write_text(log)
-    if run.returncode != 0 or re.search(r"(?im)^\s*error", log):
-        raise SimulationError(f"the noise deck failed (exit {run.returncode}), see comparator_noise.log")
+    log = batch(folder, "comparator_noise", with_cells(ROOT / "benches" / "comparator_noise.sp", noise_header, netlist))
     found = re.findall(r"(?m)^noise_mv\s*=\s*(\S+)", log)
     if len(found) != 1:
         raise SimulationError(f"the noise deck printed noise_mv {len(found)} times")

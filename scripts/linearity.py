@@ -50,6 +50,7 @@ def plot(name, result, folder):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    Path(folder).mkdir(parents=True, exist_ok=True)
     written = []
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2))
     upper.plot(result["codes"], result["dnl"], linewidth=0.6)

@@ -91,7 +91,8 @@ sources with 0.3 ns edges:
   driver, and each weight is 1024 times its top-plate step over the sum of the side's ten steps.
   The top-plate parasitic then divides out, as it does in the converter, and a wiring slip in
   kaistep_analog moves the weights.
-- The gain of a side is the sum of its steps over the bottom-plate swing (about 0.927).
+- The gain of a side is the sum of its steps over the bottom-plate swing (0.927 at tt, 0.938 at
+  ss_cold and 0.912 at ff_hot in the weights runs of the CI run of c0376fe).
 - The comparator's offset is found by a bisection on the held top plates, moved through two
   100 fF bench capacitors, and referred to the input by the gain.
 - The noise is the comparator_noise deck's `.noise` estimate at the same corner on nominal
@@ -145,7 +146,8 @@ own row runs the extracted array alone. The model's figures come from the model 
 parameters of a transistor run of that kind at the same corner and sample. The rows' figures
 come from the CI run of commit c0376fe (`.ci/run` on a clean clone with an empty HOME, 2026-12-25),
 which ended SIGNOFF PASS for both `signoff/kaistep.toml` and `signoff/kaistep_dac.toml`, with
-all four planted faults caught. Analog power and comparator offset at ss_cold and ff_hot, which
+all four planted faults caught. The CI run of 5396b6c gave the same figure for every row, own
+closed, gave the same figure for every row, own rows included. Analog power and comparator offset at ss_cold and ff_hot, which
 their rows take at tt only, come from the same run's dc_codes and from `make offset-corners`
 (2026-12-25, `doc/corners.md`). Power is the sum over VDDA, VREFP, VREFM and VCM of voltage
 times average current. `doc/datasheet.md` gives the same figures with their conditions.
@@ -170,7 +172,8 @@ The controller's power at 16 MHz, from the flow's routed netlist with the activi
 simulated conversions at the typical Liberty, is 78.1 µW, so the macro takes 97.1 µW at ff_hot,
 where the model's SNDR is least (60.3 dB, ENOB 9.72). The Walden figure of merit there,
 P / (2^ENOB fs), is 115 fJ a conversion step, of which the analog part is 22.5 fJ.
-The controller's 403 cells (105 of them taps) are 3,256 µm² of cell area in a core of 8,175 µm².
+The controller's 403 cells, taps included, are 3,256 µm² of cell area in a core of 8,175 µm²
+(the flow bench of the same run).
 
 The project's own rows, from the same CI run:
 
@@ -209,8 +212,8 @@ ss_cold and ff_hot). The analog power at tt is 16.7 µW (VDDA 9.7 µW, reference
 Each side of the extracted array is 5.82 pF at tt (7.00 pF at ss_cold, 4.79 pF at ff_hot, from
 the weights runs of the same CI run), of which each unit is about 11.4 fF including its own
 wiring. The extracted netlist (`make extract`, 2026-12-25) holds 428 fF from each top plate to
-VSSA, most of it from the screens, and the parameter run's gain of 0.927 a side is the share of
-each top plate's capacitance that samples the input. `doc/yield.md` sizes the unit,
+VSSA, most of it from the screens, and the parameter run's gain of 0.927 a side at tt is the
+share of each top plate's capacitance that samples the input. `doc/yield.md` sizes the unit,
 `doc/corners.md` records the crossing corners and the converter under mismatch,
 `doc/linearity.md` the model's code-density linearity and long spectra, and
 `doc/design_review.rst` lists each review finding with its test or run.

@@ -283,3 +283,23 @@ Each failure met while building the converter, with its cause and its fix. Newes
   to 20 minutes at 18.2 to 19.8 s of CPU time a conversion, with the MSB weight error at 0.010,
   0.083 and 0.009 LSB (0.082, 0.059 and 0.024 LSB at the full tolerance in the CI run of
   cf67df5).
+
+## Logic bench's tolerance let every code through
+
+- Seen: while the self-checking bench was written, its rule allowed a one-code miss wherever
+  the input lay within four noise sigmas of a threshold. With the nominal test case's 0.25 mV of
+  noise, four sigmas (1.0 mV) exceed half an LSB (0.977 mV), so every input was inside the rule,
+  and a controller with its LSB stuck at 0 would have passed those checks.
+- Cause: the rule bounds each miss, not their number.
+- Fix: `model/kaistep_logic_tb.sv` also counts the one-code misses and fails when they exceed
+  their expected number, summed from each input's Gaussian tail, plus four of its square roots
+  and three. The clean controller gave 31 against 35.3 expected. On scratch copies of the RTL
+  (2026-12-25, not kept) an LSB stuck at 0 gave 13 failures, and FORCE one cycle late gives the
+  25 of the planted fault.
+
+## Linearity script had no folder for its figures
+
+- Seen: `scripts/linearity.py --figures build/l7-lin ...` on the parameter files of the CI run of
+  cf67df5 printed its table and then stopped with FileNotFoundError on its first PNG.
+- Cause: the script wrote into the figures folder without making it.
+- Fix: the script makes the folder before it draws.
