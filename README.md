@@ -147,7 +147,7 @@ parameters of a transistor run of that kind at the same corner and sample. The r
 come from the CI run of commit c0376fe (`.ci/run` on a clean clone with an empty HOME, 2026-12-25),
 which ended SIGNOFF PASS for both `signoff/kaistep.toml` and `signoff/kaistep_dac.toml`, with
 all four planted faults caught. The CI run of 5396b6c gave the same figure for every row, own
-closed, gave the same figure for every row, own rows included. Analog power and comparator offset at ss_cold and ff_hot, which
+rows included. Analog power and comparator offset at ss_cold and ff_hot, which
 their rows take at tt only, come from the same run's dc_codes and from `make offset-corners`
 (2026-12-25, `doc/corners.md`). Power is the sum over VDDA, VREFP, VREFM and VCM of voltage
 times average current. `doc/datasheet.md` gives the same figures with their conditions.
