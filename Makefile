@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/kaistep.toml
 DAC_CONFIG := signoff/kaistep_dac.toml
 
-.PHONY: all deps netlists rtl extract convert test pytest signoff sim yield yield-mc driver-settling generated-check
+.PHONY: all deps netlists rtl extract convert test pytest signoff sim sine yield yield-mc driver-settling generated-check
 all: convert
 
 # PYTHON PACKAGES
@@ -58,15 +58,19 @@ test: pytest signoff
 pytest: deps netlists rtl generated-check
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run side by side. The drawn array's own run takes seconds on one core,
-# and the converter's takes the rest of the machine.
-signoff: deps netlists rtl layout
+# The converter's configuration takes the machine, and the drawn leaves' own configurations run one
+# after another on one more core beside it. The comparator's bench loads it with the array's
+# extraction, so the array is extracted first.
+LEAF_CONFIGS := $(DAC_CONFIG) signoff/kaistep_comparator.toml signoff/kaistep_driver.toml
+signoff: deps netlists rtl layout extract
 	@mkdir -p build
-	signoff run $(DAC_CONFIG) -j 1 > build/signoff_dac.log 2>&1 & dac=$$!; \
+	( status=0; for config in $(LEAF_CONFIGS); do \
+	    echo; echo "signoff run $$config"; signoff run $$config -j 1 || status=1; \
+	  done; exit $$status ) > build/signoff_leaves.log 2>&1 & leaves=$$!; \
 	signoff run $(CONFIG) -j $(JOBS); converter=$$?; \
-	wait $$dac; array=$$?; \
-	echo; echo "signoff run $(DAC_CONFIG)"; cat build/signoff_dac.log; \
-	test $$converter -eq 0 && test $$array -eq 0
+	wait $$leaves; drawn=$$?; \
+	cat build/signoff_leaves.log; \
+	test $$converter -eq 0 && test $$drawn -eq 0
 
 # One bench at one corner, while designing: make sim BENCH=dc_codes CORNER=ss_cold
 sim: deps netlists rtl layout
@@ -85,3 +89,11 @@ yield-mc: deps
 # Each driver group's settling to 0.25 LSB from empty bootstraps, at the slow corner.
 driver-settling: deps netlists layout
 	signoff sim $(CONFIG) driver_settling --corner ss_cold --out build/signoff/driver_settling
+
+# A coherent sine of 64 conversions near Nyquist on the transistors at tt and ss_cold, side by side.
+sine: deps netlists rtl layout
+	signoff sim $(CONFIG) sine --corner tt --out build/signoff/sine_tt > build/sine_tt.log 2>&1 & tt=$$!; \
+	signoff sim $(CONFIG) sine --corner ss_cold --out build/signoff/sine_ss_cold > build/sine_ss_cold.log 2>&1; slow=$$?; \
+	wait $$tt; typical=$$?; \
+	cat build/sine_tt.log build/sine_ss_cold.log; \
+	test $$typical -eq 0 && test $$slow -eq 0

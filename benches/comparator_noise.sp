@@ -9,16 +9,16 @@ vdda vdda 0 {vdd}
 
 * FREE-RUNNING COPY
 * Equal inputs on the DAC top plates. The clock starts high, so the operating point is the
-* reset state, and the first evaluation gives the integration time and bias. Each plate carries
-* 5.70 pF, the drawn MIM of 512 units of 2.21 um (the extracted array has 5.82 pF a side at tt).
+* reset state, and the first evaluation gives the integration time and bias. Each top plate
+* carries its side of the extracted array (kaistep_dac) with every bottom plate held at VCM.
 vclk clk_src 0 pulse({vdd} 0 10n 0.5n 0.5n 62n 62.5n)
 rclk clk_src clk 50
 vfreep free_srcp 0 {vcm}
 vfreen free_srcn 0 {vcm}
 rfreep free_srcp free_inp 1k
 rfreen free_srcn free_inn 1k
-cfreep free_inp 0 5.70p
-cfreen free_inn 0 5.70p
+vfreebot free_bot 0 {vcm}
+xfreedac 0 free_inp free_inn free_bot free_bot free_bot free_bot free_bot free_bot free_bot free_bot free_bot free_bot free_bot free_bot free_bot free_bot free_bot free_bot free_bot free_bot free_bot free_bot kaistep_dac
 xfree vdda 0 clk vdda free_inp free_inn free_outp free_outn kaistep_comparator
 cfreeoutp free_outp 0 10f
 cfreeoutn free_outn 0 10f
@@ -28,8 +28,9 @@ cfreeoutn free_outn 0 10f
 * Clock low and enable high keep the tail on and the reset devices off. The latch nodes are
 * tied to the supply, so the latch pairs stay off. Each integration node is held at its
 * mid-integration voltage through a noiseless 1 H inductor, which carries the pair's DC
-* current and is open across the noise band. The holds start at 0 V so that a failed
-* measurement fails the rail check below.
+* current and is open across the noise band. The holds start at the supply, so that a failed
+* measurement fails the rail check below. At 0 V the latch NMOS conducted 0.44 mA from the held
+* latch nodes, and the extracted comparator's transient stopped at its first step.
 vheldclk held_clk 0 0
 vheldcm held_inn 0 {vcm}
 vdiff held_inp held_inn dc 0 ac 1
@@ -38,8 +39,8 @@ vlatp xheld.latp 0 {vdd}
 vlatn xheld.latn 0 {vdd}
 lholdp xheld.intp holdp 1
 lholdn xheld.intn holdn 1
-vholdp holdp 0 0
-vholdn holdn 0 0
+vholdp holdp 0 {vdd}
+vholdn holdn 0 {vdd}
 .nodeset v(held_outp)=0 v(held_outn)={vdd}
 
 .control
@@ -89,9 +90,10 @@ if v(vdda) - highest < rail_margin
   let rail_margin = v(vdda) - highest
 end
 print int_p int_n unbalance_mv rail_margin
-let gm_pair_us = @m.xheld.xminp.msky130_fd_pr__nfet_01v8_lvt[gm]*1e6
-let id_pair_ua = @m.xheld.xminp.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
-print gm_pair_us id_pair_ua
+* The hold carries the pair's current. Device names are renumbered in an extraction, so the
+* current is read at the hold and not at the device.
+let id_pair_ua = -i(vholdp)*1e6
+print id_pair_ua
 
 * NOISE
 if (unbalance_mv > 5) | (rail_margin < 0.1)

@@ -184,6 +184,7 @@ be0 e0 0 v='max(abs(v(b0)-vrefp)*(time<tdn), abs(v(b0)-vrefm)*(time>=tdn))'
 .meas tran dn8_last when v(e8)={tolerance} cross=last from={tdn} to={tdn+twidth}
 .meas tran dn8_end find v(e8) at={tdn+twidth-1n}
 .meas tran settle_g256_dn_ns param='dn8_end < tolerance ? 1e9*(dn8_last-tdn-tedge/2) : 1000'
+.meas tran settle_g256_ns param='max(settle_g256_up_ns, settle_g256_dn_ns)'
 .meas tran up7_last when v(e7)={tolerance} cross=last from={tup} to={tup+twidth}
 .meas tran up7_end find v(e7) at={tup+twidth-1n}
 .meas tran settle_g128_up_ns param='up7_end < tolerance ? 1e9*(up7_last-tup-tedge/2) : 1000'

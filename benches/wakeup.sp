@@ -36,6 +36,12 @@ vinn in_n 0 {vcm-vd/2}
 
 .include quiet_start.spice
 
+* The whole run is at reltol 1e-4, because at the default 1e-3 the simulator's error on the top
+* plates (about 1 mV) sets the decision on a residue within half an LSB of a transition. On the
+* dc_codes deck at tt with the comparator and the driver extracted it costs 392 s of CPU time
+* against 247 s (design notes, 'Codes near a transition were set by the simulator's tolerance').
+.options reltol=1e-4
+
 * Step: in two dc conversions at tt with the trapezoidal rule, 1 ns gave the codes of 0.2 ns
 * (5 and 100) in a fifth of the time, and 2 ns missed both by 2 LSB (design notes, 'Converter
 * decks cost six times the budget of a conversion'). With Gear at 1 ns the eight dc codes are

@@ -4,7 +4,10 @@ Design review
 The plan was reviewed twice before design work, by reading and hand calculation only. The
 first review found findings 1 to 13, the second found R1 and R2. Findings 14 to 21 came from a
 review after the whole converter had landed, from its netlists, one ss_cold waveform and short
-trial runs. Each row names the test or run that covers it.
+trial runs. Findings 22 to 26 came from a review of the plan for the work after the specification
+(drawn leaves, noise-shaping mode, macro), by reading and hand calculation. They belong to the
+noise-shaping mode and the controller's power, which are not built yet, so each names the run
+that will cover it and stands open until then. Each row names the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +185,44 @@ trial runs. Each row names the test or run that covers it.
      - The README's block table says what the schematic holds.
      - Reading the README against ``xschem/kaistep_input_switch.sch`` and
        ``spice/kaistep_core.spice``.
+   * - 22
+     - The first noise-shaping loop had no zero at dc. With the integration capacitor in series
+       between the top plate and the comparator, the search nulls the top plate plus the stored
+       voltage, and the transfer is 1 / (1 + g z^-1): a dc input a fraction of an LSB above a
+       transition gives identical codes.
+     - high
+     - A second comparator input pair with gain G reads the integration capacitor, the residue
+       is taken on C_R and shared onto C_INT, and NTF = (1 - α z^-1) / (1 - (α - G β) z^-1)
+       with its zero at α near 0.8. Not built yet (noise-shaping mode).
+     - Open: the 32-code dc bench in NS mode, on the model first and then on the transistors.
+   * - 23
+     - The dummy move of the tenth decision was a whole LSB, because one UPD and DND pair moves
+       both dummies, so ±0.5 LSB reaches the output unshaped (in-band SNDR at most 69 dB).
+     - high
+     - Separate P and N dummy lines, the N dummy held at VCM in NS mode. Not built yet
+       (noise-shaping mode).
+     - Open: the parameter run's step of the NS dummy move, half that of group 1.
+   * - 24
+     - A series bypass switch would be closed in power-down and in every normal conversion, so
+       its VCM bootstrap never recharges, and a plain NMOS at VCM is off at ss_cold.
+     - high
+     - No switch in series with the comparator input, and every VCM switch of the residue leaf
+       recharges its bootstrap in a phase in which it is open, in both modes. Not built yet
+       (noise-shaping mode).
+     - Open: wakeup with NS low and high at ss_cold and ff_hot.
+   * - 25
+     - The mode's budget had no margin: kickback on a floating node in series with the top
+       plate, the kT/C of a 0.5 pF capacitor at 85 °C and the in-band harmonics of ±0.08 LSB
+       of INL were each undercounted.
+     - medium
+     - In-band noise and harmonics budgeted apart (3.5e-9 V² each), the mode's own row at
+       76 dB, and its SNDR given with the four MSB weights corrected from the test mode's
+       recovery as well. Not built yet (noise-shaping mode).
+     - Open: the model's NS record at 10 kHz and 2 kHz over every sample.
+   * - 26
+     - Clock gating cannot take the controller to 20 µW: of 78.1 µW the flops take 36.4, the
+       clock tree 26.5 and the logic 15.2, and 15 of the 53 flops are clocked every cycle.
+     - medium
+     - Gate the 38 flops that load once or twice a conversion, measure, then set the
+       controller's own row from the gated figure. Not built yet (macro and controller power).
+     - Open: the flow bench's power on the gated netlist.

@@ -14,6 +14,7 @@ LSB = 2.0 / 1024
 DIGITAL_EDGE = 0.5e-9
 ANALOG_EDGE = 2e-9
 SAVED = ["v(dec)", "v(done)", *[f"v(code{bit})" for bit in range(9, -1, -1)]]
+COMPARISON_CYCLES = range(5, 15)
 
 
 def core_lines(folder):
@@ -39,17 +40,37 @@ def fixture_lines():
     return (ROOT / "benches" / "fixture.spice").read_text().splitlines()
 
 
+class Waveform:
+    """A level given as a function of time."""
+
+    def __init__(self, level):
+        self.level = level
+
+    def at(self, time):
+        return self.level(time)
+
+
 class Converter:
-    """Converts one input per call. Inputs and modes change just after the previous DONE."""
+    """Converts one input per call. Inputs and modes change just after the previous DONE.
+
+    With `differential` (volts against time) INP and INN follow it around VCM for the whole run
+    instead, and each call converts whatever was sampled. The evaluation half of every cycle in
+    `decision_cycles` runs at `decision_reltol` when that is given.
+    """
 
     def __init__(self, header, netlist, folder, vdd, vcm, precharge=True, conversions=200, reltol=None,
-                 decision_reltol=None, decision_cycles=(14,)):
+                 decision_reltol=None, decision_cycles=(14,), differential=None, saved=()):
         self.folder = Path(folder)
         self.vdd, self.vcm = vdd, vcm
         self.index = 0
         self.conversions = 0
-        self.sources = {"vinp": Source(vcm, ANALOG_EDGE), "vinn": Source(vcm, ANALOG_EDGE),
-                        "vtm": Source(0.0, DIGITAL_EDGE),
+        self.differential = differential
+        if differential is None:
+            inputs = {"vinp": Source(vcm, ANALOG_EDGE), "vinn": Source(vcm, ANALOG_EDGE)}
+        else:
+            inputs = {"vinp": Waveform(lambda time: vcm + differential(time) / 2),
+                      "vinn": Waveform(lambda time: vcm - differential(time) / 2)}
+        self.sources = {**inputs, "vtm": Source(0.0, DIGITAL_EDGE),
                         **{f"vforce{bit}": Source(0.0, DIGITAL_EDGE) for bit in range(10)}}
         end = FIRST_CONVERSION + (conversions + 1) * CYCLES * PERIOD
         lines = ["* kaistep converter stepped by kaistep.converter", f".include {header}", f".include {netlist}",
@@ -64,7 +85,7 @@ class Converter:
         if reltol is not None:
             lines.append(f".options reltol={reltol:g}")
         # The step of the converter decks (benches/dc_codes.sp).
-        lines += [".save " + " ".join(SAVED), f".tran 1n {end:.6e}", ".end"]
+        lines += [".save " + " ".join([*SAVED, *saved]), f".tran 1n {end:.6e}", ".end"]
         self.spice = Ngspice(self.folder / "ngspice.log", self.sources)
         self.spice.command("set num_threads=1")
         # As in signoff/kaistep.toml: the simulator's own truncation tolerance, which XSPICE lowers.
@@ -79,9 +100,14 @@ class Converter:
         return FIRST_CONVERSION + index * CYCLES * PERIOD
 
     def _apply(self, vd, test_mode, force):
+        if vd is None and self.differential is None:
+            raise ValueError("no input to convert")
+        if vd is not None and self.differential is not None:
+            raise ValueError("the inputs follow the differential waveform and take no level")
         change = self._start(self.index) - PERIOD + 5e-9 if self.index else 0.0
-        self.sources["vinp"].set(change, self.vcm + vd / 2)
-        self.sources["vinn"].set(change, self.vcm - vd / 2)
+        if vd is not None:
+            self.sources["vinp"].set(change, self.vcm + vd / 2)
+            self.sources["vinn"].set(change, self.vcm - vd / 2)
         self.sources["vtm"].set(change, self.vdd if test_mode else 0.0)
         for bit in range(10):
             self.sources[f"vforce{bit}"].set(change, self.vdd * ((force >> bit) & 1))
@@ -96,10 +122,20 @@ class Converter:
             raise SimulationError(f"{name} is undecided at {value:.3f} V")
         return int(value > self.vdd / 2)
 
-    def convert(self, vd):
+    def _run_conversion(self, start):
+        if self.decision_reltol is not None:
+            # Only the comparator's evaluation in these cycles runs at the tight tolerance.
+            for cycle in self.decision_cycles:
+                self._run_to(start + (cycle + 0.5) * PERIOD)
+                self.spice.command(f"option reltol={self.decision_reltol:g}")
+                self._run_to(start + (cycle + 1) * PERIOD)
+                self.spice.command(f"option reltol={self.reltol:g}")
+        self._run_to(start + 15 * PERIOD + 20e-9)
+
+    def convert(self, vd=None):
         """A normal conversion of the differential input vd (volts); returns its code."""
         self._apply(vd, False, 0)
-        self._run_to(self._start(self.index) + 15 * PERIOD + 20e-9)
+        self._run_conversion(self._start(self.index))
         if not self._logic("v(done)"):
             raise SimulationError(f"no DONE in conversion {self.index}")
         code = int("".join(str(self._logic(f"v(code{bit})")) for bit in range(9, -1, -1)), 2)
@@ -114,15 +150,7 @@ class Converter:
         had the whole conversion to settle.
         """
         self._apply(vd, True, force)
-        start = self._start(self.index)
-        if self.decision_reltol is not None:
-            # Only the comparator's evaluation in these cycles runs at the tight tolerance.
-            for cycle in self.decision_cycles:
-                self._run_to(start + (cycle + 0.5) * PERIOD)
-                self.spice.command(f"option reltol={self.decision_reltol:g}")
-                self._run_to(start + (cycle + 1) * PERIOD)
-                self.spice.command(f"option reltol={self.reltol:g}")
-        self._run_to(start + 15 * PERIOD + 20e-9)
+        self._run_conversion(self._start(self.index))
         decision = self._logic("v(dec)")
         self.index += 1
         self.conversions += 1

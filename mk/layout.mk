@@ -1,19 +1,24 @@
-# DAC ARRAY LAYOUT
+# DRAWN LEAVES
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := kaistep_dac kaistep_comparator kaistep_driver
 
 .PHONY: layout layout-png
-layout: build/gds/kaistep_dac.gds
-layout-png: doc/kaistep_dac_layout.png
+layout: $(DRAWN:%=build/gds/%.gds)
+layout-png: doc/kaistep_dac_layout.png doc/kaistep_comparator_layout.png
 
-# Magic returns 0 after a Tcl error in its script, so the GDS is removed first and must exist after.
-build/gds/kaistep_dac.gds: layout/kaistep_dac.tcl
+# Magic returns 0 after a Tcl error in its script, so the GDS is removed first and must exist
+# after. Each script ends by printing one line that starts with its cell's name.
+build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/gds/kaistep_dac.log 2>&1 || { cat build/gds/kaistep_dac.log; exit 1; }
-	@test -s $@ || { cat build/gds/kaistep_dac.log; echo "layout: $@ was not written"; exit 1; }
-	@grep "^kaistep_dac:" build/gds/kaistep_dac.log
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
+	@test -s $@ || { cat build/gds/$*.log; echo "layout: $@ was not written"; exit 1; }
+	@grep "^$*:" build/gds/$*.log
 
 doc/kaistep_dac_layout.png: layout/plot_dac.py build/gds/kaistep_dac.gds
 	$(PYTHON_EXE) layout/plot_dac.py build/gds/kaistep_dac.gds $@
+
+doc/kaistep_comparator_layout.png: layout/plot_leaf.py layout/plot_dac.py build/gds/kaistep_comparator.gds
+	$(PYTHON_EXE) layout/plot_leaf.py build/gds/kaistep_comparator.gds $@

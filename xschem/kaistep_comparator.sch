@@ -549,123 +549,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1660 0 0 {name=C2 model=cap_mim_m3_1 W=2 L
 C {devices/lab_pin.sym} 620 1630 0 0 {name=l135 sig_type=std_logic lab=intn}
 C {devices/lab_pin.sym} 620 1690 0 0 {name=l136 sig_type=std_logic lab=VSSA}
 T {one 2 x 2 um MIM unit, about 9.3 fF, sets integration noise near 0.5 mV} 560 1705 0 0 0.15 0.15 {}
-C {devices/capa.sym} 200 1920 0 0 {name=CW1
-m=1
-value=1f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 200 1890 0 0 {name=l137 sig_type=std_logic lab=intp}
-C {devices/lab_pin.sym} 200 1950 0 0 {name=l138 sig_type=std_logic lab=VSSA}
-T {wire load} 180 1965 0 0 0.15 0.15 {}
-C {devices/capa.sym} 400 1920 0 0 {name=CW2
-m=1
-value=1f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 400 1890 0 0 {name=l139 sig_type=std_logic lab=intn}
-C {devices/lab_pin.sym} 400 1950 0 0 {name=l140 sig_type=std_logic lab=VSSA}
-T {wire load} 380 1965 0 0 0.15 0.15 {}
-C {devices/capa.sym} 600 1920 0 0 {name=CW3
-m=1
-value=1f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 600 1890 0 0 {name=l141 sig_type=std_logic lab=latp}
-C {devices/lab_pin.sym} 600 1950 0 0 {name=l142 sig_type=std_logic lab=VSSA}
-T {wire load} 580 1965 0 0 0.15 0.15 {}
-C {devices/capa.sym} 800 1920 0 0 {name=CW4
-m=1
-value=1f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 800 1890 0 0 {name=l143 sig_type=std_logic lab=latn}
-C {devices/lab_pin.sym} 800 1950 0 0 {name=l144 sig_type=std_logic lab=VSSA}
-T {wire load} 780 1965 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1000 1920 0 0 {name=CW5
-m=1
-value=1f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1000 1890 0 0 {name=l145 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1000 1950 0 0 {name=l146 sig_type=std_logic lab=VSSA}
-T {wire load} 980 1965 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1200 1920 0 0 {name=CW6
-m=1
-value=3f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1200 1890 0 0 {name=l147 sig_type=std_logic lab=clki}
-C {devices/lab_pin.sym} 1200 1950 0 0 {name=l148 sig_type=std_logic lab=VSSA}
-T {wire load} 1180 1965 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1400 1920 0 0 {name=CW7
-m=1
-value=1f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1400 1890 0 0 {name=l149 sig_type=std_logic lab=clkb}
-C {devices/lab_pin.sym} 1400 1950 0 0 {name=l150 sig_type=std_logic lab=VSSA}
-T {wire load} 1380 1965 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1600 1920 0 0 {name=CW8
-m=1
-value=1f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1600 1890 0 0 {name=l151 sig_type=std_logic lab=clke}
-C {devices/lab_pin.sym} 1600 1950 0 0 {name=l152 sig_type=std_logic lab=VSSA}
-T {wire load} 1580 1965 0 0 0.15 0.15 {}
-C {devices/capa.sym} 200 2120 0 0 {name=CW9
-m=1
-value=1f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 200 2090 0 0 {name=l153 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 200 2150 0 0 {name=l154 sig_type=std_logic lab=VSSA}
-T {wire load} 180 2165 0 0 0.15 0.15 {}
-C {devices/capa.sym} 400 2120 0 0 {name=CW10
-m=1
-value=1f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 400 2090 0 0 {name=l155 sig_type=std_logic lab=setp}
-C {devices/lab_pin.sym} 400 2150 0 0 {name=l156 sig_type=std_logic lab=VSSA}
-T {wire load} 380 2165 0 0 0.15 0.15 {}
-C {devices/capa.sym} 600 2120 0 0 {name=CW11
-m=1
-value=1f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 600 2090 0 0 {name=l157 sig_type=std_logic lab=setn}
-C {devices/lab_pin.sym} 600 2150 0 0 {name=l158 sig_type=std_logic lab=VSSA}
-T {wire load} 580 2165 0 0 0.15 0.15 {}
-C {devices/capa.sym} 800 2120 0 0 {name=CW12
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 800 2090 0 0 {name=l159 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 800 2150 0 0 {name=l160 sig_type=std_logic lab=VSSA}
-T {wire load} 780 2165 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1000 2120 0 0 {name=CW13
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1000 2090 0 0 {name=l161 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 1000 2150 0 0 {name=l162 sig_type=std_logic lab=VSSA}
-T {wire load} 980 2165 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1200 2120 0 0 {name=CW14
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1200 2090 0 0 {name=l163 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 1200 2150 0 0 {name=l164 sig_type=std_logic lab=VSSA}
-T {wire load} 1180 2165 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1400 2120 0 0 {name=CW15
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1400 2090 0 0 {name=l165 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 1400 2150 0 0 {name=l166 sig_type=std_logic lab=VSSA}
-T {wire load} 1380 2165 0 0 0.15 0.15 {}

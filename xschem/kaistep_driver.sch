@@ -259,16 +259,3 @@ C {devices/lab_pin.sym} 620 1520 0 0 {name=l179 sig_type=std_logic lab=BOT}
 C {devices/lab_pin.sym} 580 1550 0 0 {name=l180 sig_type=std_logic lab=vcm_gate}
 C {devices/lab_pin.sym} 620 1580 0 0 {name=l181 sig_type=std_logic lab=VCM}
 C {devices/lab_pin.sym} 620 1550 0 0 {name=l182 sig_type=std_logic lab=VSSA}
-T {WIRE LOADS} 800 1000 0 0 0.4 0.4 {}
-C {devices/capa.sym} 800 1200 0 0 {name=CW1 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 800 1170 0 0 {name=l183 sig_type=std_logic lab=cap_top}
-C {devices/lab_pin.sym} 800 1230 0 0 {name=l184 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 950 1200 0 0 {name=CW2 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 950 1170 0 0 {name=l185 sig_type=std_logic lab=cap_bot}
-C {devices/lab_pin.sym} 950 1230 0 0 {name=l186 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 1100 1200 0 0 {name=CW3 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1100 1170 0 0 {name=l187 sig_type=std_logic lab=vcm_gate}
-C {devices/lab_pin.sym} 1100 1230 0 0 {name=l188 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 1250 1200 0 0 {name=CW4 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1250 1170 0 0 {name=l189 sig_type=std_logic lab=BOT}
-C {devices/lab_pin.sym} 1250 1230 0 0 {name=l190 sig_type=std_logic lab=VSSA}

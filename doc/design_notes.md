@@ -303,3 +303,56 @@ Each failure met while building the converter, with its cause and its fix. Newes
   cf67df5 printed its table and then stopped with FileNotFoundError on its first PNG.
 - Cause: the script wrote into the figures folder without making it.
 - Fix: the script makes the folder before it draws.
+
+## Codes near a transition were set by the simulator's tolerance
+
+- Seen: a coherent sine of 64 conversions near Nyquist through the converter deck, with the
+  extracted array at tt, gave about 57 dB from a sine fit at ngspice's default reltol of 1e-3 and
+  about 60.5 dB at 1e-4, where the model gave 60.5 dB at the same sampling instants. The eight dc
+  codes, each half an LSB from its transitions, were exact at both tolerances.
+- Cause: at 1e-3 the simulator accepts an error of about 1 mV (reltol times 0.8 V) on the top
+  plates, half an LSB, so it sets the decision on any residue within that band. The weights bench
+  met the same band at ss_cold (see 'Thresholds at ss_cold lay 0.28 LSB from their ideal plus
+  offset').
+- Fix: the sine bench (`make sine`) runs the evaluation half of each comparison cycle at 1e-4,
+  as the weights bench does. The dc_codes and wakeup decks are plain batch decks with no place to
+  switch the tolerance per cycle, so they run whole at 1e-4. The dc_codes deck at tt (eight
+  conversions) took 330 s of CPU time against 187 s at 1e-3 with schematic leaves, and 392 s
+  against 247 s with the comparator and the driver extracted (ngspice -b on the deck that
+  `signoff sim` wrote, 2026-12-25). Both decks still end well before the weights runs, the long
+  path of CI.
+
+## Comparator offset samples moved with the array's place in the deck
+
+- Seen: with the lumped array of the offset bench replaced by the extracted array, placed ahead
+  of the comparator, the 30 samples at ss_cold gave a sigma of 3.92 mV against 3.01 mV before.
+  Samples 1, 2 and 21 moved from -1.60, +6.34 and +7.06 mV to -9.97, -4.90 and -8.52 mV.
+- Cause: each sample's seed draws the mismatch of every device in netlist order, so the 1,024
+  MIM units of the array took the draws that the comparator's devices had. With the array after
+  the comparator the same three samples gave -1.29, +5.95 and +6.67 mV, within 0.4 mV of before,
+  which is the array's real effect together with the ramp's 0.72 mV step.
+- Fix: the array follows the comparator in the offset deck. The extracted comparator's devices
+  come in another order than the schematic's, so its samples are other draws again, and the
+  sigma is given afresh for the extracted comparator.
+
+## Drawn comparator decided half a millivolt the wrong way
+
+- Seen: the first drawn comparator passed DRC and LVS, but its decision-time bench at
+  ±0.5 mV on the extracted array found both copies deciding the same way. On nominal devices
+  its offset on the extracted array was +0.82 mV at tt, against +0.16 mV for the schematic.
+- Cause: clki coupled 0.174 fF to latp and 0.105 fF to latn where the two latch nets crossed
+  near the axis. The clock falls by the whole supply at the start of evaluation and kicks the
+  latch nodes apart just as the latch starts. Making only the couplings of latp and latn
+  symmetric in the extracted netlist took the offset to +0.09 mV, while making intp and intn,
+  INP and INN or setp and setn symmetric changed nothing.
+- Fix: FIX_COMPARATOR
+
+## Noise deck's held copy stopped on the extracted comparator
+
+- Seen: with the extracted comparator, comparator_noise stopped in its first transient step
+  ('Timestep too small' at the held copy's input pair) and gave no figure.
+- Cause: the held copy's integration nodes started at 0 V, so the latch NMOS, whose gates sit at
+  the held latch nodes' supply level, conducted 0.44 mA into them. The schematic came through
+  this, the extraction's coupling capacitors did not.
+- Fix: the holds start at the supply. A failed measurement still leaves them at a rail, which
+  the rail check refuses. The schematic gives the same 0.267 mV at tt as before.
