@@ -46,6 +46,28 @@ proc name {net layer x0 y0 x1 y1} {
     label $net c $layer
 }
 
+# Kit device cells, one for each size, are drawn without guard ring, gate contacts or vias, which
+# are painted with the wiring. Short gates get their diffusion contacts 0.25 from the gate centre,
+# half the 0.5 um column pitch of the latch and logic rows.
+proc fet {type w l} {
+    global fets
+    if {![info exists fets($type/$w/$l)]} {
+        set options [list w $w l $l nf 1 guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0]
+        if {$l < 0.25} {
+            lappend options gate_to_diffcont [expr {0.25 - $l / 2}]
+        }
+        set fets($type/$w/$l) [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$options]
+    }
+    return $fets($type/$w/$l)
+}
+
+# Places a kit cell with its origin (the device centre) on x y.
+proc place {cell name x y {orient 0}} {
+    box values 0 0 0 0
+    getcell $cell $orient child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
 drc off
 undo disable
 load kaistep_comparator -force
@@ -62,18 +84,13 @@ proc ground_rail {y} {
 ground_rail 0
 
 # INPUT PAIR
-# Every finger has a diffusion of its own, so the drains of MINP and MINN see the same edges.
-# The dummies have gate, source and drain on VSSA, which netgen drops.
+# Every finger is a device with a diffusion of its own, so the drains of MINP and MINN see the
+# same edges. The dummies have gate, source and drain on VSSA, which netgen drops.
 set top [expr {$pair_y + $pair_w}]
-foreach side {-1 1} {
-    foreach d {0.675 2.025 3.375} {
-        side_rect $side ndiff [expr {$d - 0.54}] $pair_y [expr {$d + 0.54}] $top
-        side_rect $side poly [expr {$d - 0.25}] [expr {$pair_y - 1.28}] [expr {$d + 0.25}] [expr {$top + 0.13}]
-        side_rect $side nfetlvt [expr {$d - 0.25}] $pair_y [expr {$d + 0.25}] $top
-        foreach c [list [expr {$d - 0.395}] [expr {$d + 0.395}]] {
-            side_rect $side ndiffc [expr {$c - 0.085}] [expr {$pair_y + 0.06}] [expr {$c + 0.085}] [expr {$top - 0.06}]
-            side_rect $side locali [expr {$c - 0.085}] [expr {$pair_y - 0.02}] [expr {$c + 0.085}] [expr {$top + 0.02}]
-        }
+foreach side {-1 1} half {left right} {
+    foreach d {0.675 2.025 3.375} name {MINN MINP MDUMMY} {
+        place [fet nfet_01v8_lvt $pair_w 0.5] ${name}_$half [expr {$side * $d}] [expr {$pair_y + $pair_w / 2}]
+        side_rect $side poly [expr {$d - 0.25}] [expr {$pair_y - 1.28}] [expr {$d + 0.25}] [expr {$pair_y - 0.05}]
     }
 }
 
@@ -134,13 +151,9 @@ foreach side {-1 1} {
 }
 
 # TAIL
-rect ndiff -0.21 0.9 0.21 3.48
-rect poly -0.34 1.19 0.34 3.19
-rect poly -0.95 1.99 -0.34 2.39
-rect ndiffc -0.085 0.96 0.085 1.13
+place [fet nfet_01v8 0.42 2] MTAIL 0 2.19 90
+rect poly -0.95 1.99 -0.3 2.39
 rect locali -0.165 0.5 0.165 1.13
-rect ndiffc -0.085 3.25 0.085 3.42
-rect locali -0.165 3.25 0.165 3.42
 rect viali -0.085 3.25 0.085 3.42
 via1_at 0 3.33
 
@@ -154,14 +167,16 @@ rect viali -0.86 2.105 -0.69 2.275
 via1_at -0.775 2.19
 
 # INTEGRATION CAPACITORS
-# C1 and C2 share one met3 bottom plate on VSSA over the pair. Each top plate is reached by a met4
-# strap from the riser where its node turns up past the spare area.
-foreach side {-1 1} {
-    side_rect $side mimcap 0.42 9.4 2.42 11.4
-    side_rect $side mimcc 1.26 9.48 1.58 11.32
-    side_rect $side metal4 1.255 9.42 1.585 11.38
-    side_rect $side metal4 1.255 10.75 5.1 11.05
-    side_rect $side metal4 4.7 10.7 5.1 11.1
+# C1 and C2 share one met3 bottom plate on VSSA over the pair. Both are turned with the kit's
+# bottom plate contact facing down, because a met4 strap from each top plate runs out sideways to
+# the riser where its node turns up past the spare area. The kit also gives the capacitor cell a
+# fixed boundary, which the flattened leaf would take for its own in sign-off, so it is cleared.
+set mim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 2 l 2 ccov 20]
+cellname property $mim FIXED_BBOX ""
+foreach side {-1 1} name {C1 C2} {
+    place $mim $name [expr {$side * 1.42}] 9.67 90
+    side_rect $side metal4 2.0 10.235 5.1 10.565
+    side_rect $side metal4 4.7 10.235 5.1 11.1
     side_rect $side metal2 4.75 10.6 5.05 19.05
     side_rect $side metal3 4.65 10.65 5.15 11.15
     side_rect $side via2 4.76 10.76 5.04 11.04
@@ -193,18 +208,13 @@ set n_top 20.5
 set p_bottom 21.58
 set track_low 20.77
 set track_high 21.14
-foreach side {-1 1} {
-    side_rect $side ndiff 0.205 19.5 0.995 $n_top
-    side_rect $side pdiff 0.205 $p_bottom 0.995 22.58
-    side_rect $side poly 0.525 19.37 0.675 21.45
-    side_rect $side poly 0.5 21.0 0.7 22.71
-    foreach c {0.35 0.85} {
-        side_rect $side ndiffc [expr {$c - 0.085}] 19.56 [expr {$c + 0.085}] 20.44
-        side_rect $side pdiffc [expr {$c - 0.085}] 21.64 [expr {$c + 0.085}] 22.52
-    }
+foreach side {-1 1} half {P N} {
+    place [fet nfet_01v8 1 0.15] MCN$half [expr {$side * 0.6}] 20.0
+    place [fet pfet_01v8 1 0.2] MCP$half [expr {$side * 0.6}] 22.08
+    side_rect $side poly 0.525 20.55 0.675 21.45
+    side_rect $side poly 0.5 21.0 0.7 21.53
     side_rect $side locali 0.265 19.48 0.435 22.60
     side_rect $side viali 0.265 20.74 0.435 20.91
-    side_rect $side locali 0.765 19.48 0.935 20.52
     side_rect $side locali 0.765 21.56 0.935 23.4
     side_rect $side viali 0.765 19.56 0.935 20.44
     side_rect $side metal1 0.72 19.5 0.98 20.5
@@ -220,12 +230,10 @@ foreach side {-1 1} {
     side_rect $side via1 0.775 21.11 1.035 21.37
 
     # resets
-    side_rect $side pdiff 1.305 $p_bottom 2.595 22.0
-    foreach c {1.45 1.95 2.45} {
-        side_rect $side pdiffc [expr {$c - 0.085}] 21.64 [expr {$c + 0.085}] 21.94
-    }
+    place [fet pfet_01v8 0.42 0.2] MRL$half [expr {$side * 1.7}] 21.79
+    place [fet pfet_01v8 0.42 0.2] MRI$half [expr {$side * 2.2}] 21.79
     foreach {c low high} {1.7 1.445 1.8 2.2 2.1 2.455} {
-        side_rect $side poly [expr {$c - 0.1}] 21.45 [expr {$c + 0.1}] 23.0
+        side_rect $side poly [expr {$c - 0.1}] 22.05 [expr {$c + 0.1}] 23.0
         side_rect $side poly $low 22.67 $high 23.0
     }
     foreach c {1.61 2.29} {
@@ -243,14 +251,10 @@ foreach side {-1 1} {
     side_rect $side metal2 0.7 18.75 5.05 19.05
 
     # set inverter
-    side_rect $side ndiff 2.905 20.08 3.695 $n_top
-    side_rect $side pdiff 2.905 $p_bottom 3.695 22.0
-    side_rect $side poly 3.225 19.95 3.375 21.45
-    side_rect $side poly 3.2 21.0 3.4 22.13
-    foreach c {3.05 3.55} {
-        side_rect $side ndiffc [expr {$c - 0.085}] 20.14 [expr {$c + 0.085}] 20.44
-        side_rect $side pdiffc [expr {$c - 0.085}] 21.64 [expr {$c + 0.085}] 21.94
-    }
+    place [fet nfet_01v8 0.42 0.15] MS${half}N [expr {$side * 3.3}] 20.29
+    place [fet pfet_01v8 0.42 0.2] MS${half}P [expr {$side * 3.3}] 21.79
+    side_rect $side poly 3.225 20.55 3.375 21.45
+    side_rect $side poly 3.2 21.0 3.4 21.53
     side_rect $side locali 2.965 20.06 3.135 22.02
     side_rect $side locali 3.465 19.1 3.635 20.52
     side_rect $side locali 3.465 21.56 3.635 23.4
@@ -288,22 +292,15 @@ rect metal2 -0.685 20.71 -0.27 20.97
 set lower 20.69
 set upper 21.03
 
-proc gate_group {x0 columns wn wp} {
+# One column a gate, each with its nfet under its pfet, neighbours sharing diffusion contacts.
+proc gate_group {x0 wn wp names} {
     global n_top p_bottom
-    set x1 [expr {$x0 + ($columns - 1) * 0.5}]
-    rect ndiff [expr {$x0 - 0.395}] [expr {$n_top - $wn}] [expr {$x1 + 0.395}] $n_top
-    rect pdiff [expr {$x0 - 0.395}] $p_bottom [expr {$x1 + 0.395}] [expr {$p_bottom + $wp}]
-    for {set i 0} {$i < $columns} {incr i} {
-        set x [expr {$x0 + $i * 0.5}]
-        rect poly [expr {$x - 0.075}] [expr {$n_top - $wn - 0.13}] [expr {$x + 0.075}] 21.3
-        rect poly [expr {$x - 0.1}] 21.25 [expr {$x + 0.1}] [expr {$p_bottom + $wp + 0.13}]
-    }
-    for {set i 0} {$i <= $columns} {incr i} {
-        set x [expr {$x0 - 0.25 + $i * 0.5}]
-        rect ndiffc [expr {$x - 0.085}] [expr {$n_top - $wn + 0.06}] [expr {$x + 0.085}] [expr {$n_top - 0.06}]
-        rect locali [expr {$x - 0.085}] [expr {$n_top - $wn - 0.02}] [expr {$x + 0.085}] [expr {$n_top + 0.02}]
-        rect pdiffc [expr {$x - 0.085}] [expr {$p_bottom + 0.06}] [expr {$x + 0.085}] [expr {$p_bottom + $wp - 0.06}]
-        rect locali [expr {$x - 0.085}] [expr {$p_bottom - 0.02}] [expr {$x + 0.085}] [expr {$p_bottom + $wp + 0.02}]
+    foreach {n p} $names {
+        place [fet nfet_01v8 $wn 0.15] $n $x0 [expr {$n_top - $wn / 2}]
+        place [fet pfet_01v8 $wp 0.2] $p $x0 [expr {$p_bottom + $wp / 2}]
+        rect poly [expr {$x0 - 0.075}] [expr {$n_top + 0.05}] [expr {$x0 + 0.075}] 21.3
+        rect poly [expr {$x0 - 0.1}] 21.25 [expr {$x0 + 0.1}] [expr {$p_bottom - 0.05}]
+        set x0 [expr {$x0 + 0.5}]
     }
 }
 
@@ -335,9 +332,9 @@ proc gate_pad {x way y} {
     rect locali [expr {$c0 - 0.08}] $y [expr {$c0 + 0.25}] [expr {$y + 0.17}]
 }
 
-proc inverter {x wn wp track} {
+proc inverter {x wn wp track names} {
     global n_top p_bottom
-    gate_group $x 1 $wn $wp
+    gate_group $x $wn $wp $names
     to_rails [expr {$x - 0.25}]
     n_output [expr {$x + 0.25}] $wn
     p_output [expr {$x + 0.25}] $wp
@@ -346,9 +343,9 @@ proc inverter {x wn wp track} {
 }
 
 # Inputs a (left column, upper track) and b (right column, lower track).
-proc nor2 {x} {
+proc nor2 {x names} {
     global n_top p_bottom upper lower
-    gate_group $x 2 0.42 0.84
+    gate_group $x 0.42 0.84 $names
     to_rails [expr {$x - 0.25}]
     rect locali [expr {$x + 0.665}] 19.1 [expr {$x + 0.835}] $n_top
     n_output [expr {$x + 0.25}] 0.42
@@ -369,10 +366,10 @@ proc drop {x y} {
 }
 
 # CLOCK GATE
-inverter -10.1 0.42 0.42 $lower
-nor2 -9.0
-inverter -7.4 0.42 0.84 $upper
-inverter -6.3 0.75 1.5 $lower
+inverter -10.1 0.42 0.42 $lower {MENN MENP}
+nor2 -9.0 {MGN1 MGP1 MGN2 MGP2}
+inverter -7.4 0.42 0.84 $upper {MB1N MB1P}
+inverter -6.3 0.75 1.5 $lower {MB2N MB2P}
 track -11.785 -10.185 $lower
 drop -11.7 $lower
 rect metal1 $left 20.66 -11.555 20.89
@@ -408,8 +405,8 @@ rect metal2 -11.94 0.17 -0.625 0.43
 rect metal2 -0.925 0.17 -0.625 2.32
 
 # OUTPUT LATCH
-nor2 6.6
-nor2 8.7
+nor2 6.6 {MOPN2 MOPP1 MOPN1 MOPP2}
+nor2 8.7 {MONN2 MONP1 MONN1 MONP2}
 via1_at 6.85 19.58
 rect metal1 6.735 19.435 6.965 20.08
 rect metal2 6.69 19.45 $right 19.71

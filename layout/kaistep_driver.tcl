@@ -40,6 +40,27 @@ proc poly_contact {x y} {
     rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
 }
 
+# KIT DEVICES
+# The kit's generator draws each transistor centred on (x, y), without guard ring, poly
+# contacts or mcon. gate_to_diffcont is set so that the contacts land on the floorplan's
+# pitch and neighbours share them. min_effl and min_allc are cleared so that MRP keeps that
+# pitch and its gates stay free of the alternating poly contacts the kit adds to short fingers.
+proc place {device x y parameters} {
+    global generated
+    set key [list $device {*}$parameters]
+    if {![info exists generated($key)]} {
+        set generated($key) [magic::gencell_makecell sky130::$device {*}$parameters]
+    }
+    box values 0 0 0 0
+    getcell $generated($key) child 0 0 parent [um $x] [um $y]
+}
+
+proc fet {type x y width length spacing {fingers 1}} {
+    place sky130_fd_pr__[dict get {n nfet p pfet} $type]_01v8 $x $y [list \
+        w $width l $length nf $fingers guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 \
+        min_effl 0 min_allc 0 gate_to_diffcont [format %.3f [expr {$spacing - $length / 2}]]]
+}
+
 # GATE MATRIX
 # Two rows of transistors on shared columns with a channel between them. Contact columns are
 # {c nmos pmos}, gate columns {g net L W L W} or, when the rows differ, {g nmos L W pmos L W}.
@@ -50,7 +71,7 @@ proc step {left right pitch} {
     foreach item [list $left $right] {
         if {[lindex $item 0] eq "g"} { set long [expr {max([lindex $item 2], [lindex $item 5])}] }
     }
-    return [expr {max($pitch, $long / 2 + 0.14)}]
+    return [expr {max($pitch, $long / 2 + 0.145)}]
 }
 
 proc matrix {columns x pitch gap lower upper tracks pads} {
@@ -75,8 +96,6 @@ proc matrix {columns x pitch gap lower upper tracks pads} {
     foreach row $rows {
         lassign $row type edge rail rail_li side
         set index($type) [dict get {n 1 p 2} $type]
-        set diff($type) [dict get {n ndiff p pdiff} $type]
-        set contact($type) [dict get {n ndc p pdc} $type]
     }
     set inner_lower [lindex $lower 1]
     set inner_upper [lindex $upper 1]
@@ -95,8 +114,8 @@ proc matrix {columns x pitch gap lower upper tracks pads} {
             lassign [lrange $column $k [expr {$k + 2}]] net length width
             if {$width == 0} continue
             set far [expr {$edge + $side * $width}]
-            rect $diff($type) [expr {$left - 0.125}] [expr {min($edge, $far)}] [expr {$right + 0.125}] [expr {max($edge, $far)}]
-            lappend present [list $side $net $length $edge $width]
+            fet $type $x [expr {$edge + $side * $width / 2}] $width $length [expr {$x - $left}]
+            lappend present [list $side $net $length $far $width]
             if {$side > 0} { set inner_lower [expr {max($inner_lower, $far)}] } else { set inner_upper [expr {min($inner_upper, $far)}] }
         }
         set nets [lsort -unique [lmap item $present {lindex $item 1}]]
@@ -104,15 +123,15 @@ proc matrix {columns x pitch gap lower upper tracks pads} {
             set shared($i) 1
         }
         foreach item $present {
-            lassign $item side net length edge width
+            lassign $item side net length far width
             set half [expr {$length / 2}]
-            set outer [expr {$edge - $side * 0.13}]
+            set start [expr {$far + $side * 0.10}]     ;# inside the kit gate's own end
             if {[info exists shared($i)]} {
                 set inner middle
             } else {
                 set inner [expr {[dict get $level $net] + $side * 0.165}]
             }
-            lappend poly($i) [list $half $outer $inner]
+            lappend poly($i) [list $half $start $inner]
             lappend members [list $net $x g]
         }
     }
@@ -120,14 +139,13 @@ proc matrix {columns x pitch gap lower upper tracks pads} {
     foreach i [array names poly] {
         set x [lindex $entries $i 0]
         foreach item $poly($i) {
-            lassign $item half outer inner
+            lassign $item half start inner
             if {$inner eq "middle"} { set inner $middle }
-            rect poly [expr {$x - $half}] [expr {min($outer, $inner)}] [expr {$x + $half}] [expr {max($outer, $inner)}]
+            rect poly [expr {$x - $half}] [expr {min($start, $inner)}] [expr {$x + $half}] [expr {max($start, $inner)}]
         }
     }
 
-    # Diffusion contacts
-    # Each is as wide as the narrower transistor beside it.
+    # Contact straps
     for {set i 0} {$i < $count} {incr i} {
         lassign [lindex $entries $i] x column
         if {[lindex $column 0] ne "c"} continue
@@ -146,7 +164,6 @@ proc matrix {columns x pitch gap lower upper tracks pads} {
             }
             set near [expr {$edge + $side * 0.06}]
             set far [expr {$edge + $side * ($width - 0.06)}]
-            rect $contact($type) [expr {$x - 0.085}] [expr {min($near, $far)}] [expr {$x + 0.085}] [expr {max($near, $far)}]
             set out [expr {$near - $side * 0.08}]
             set in [expr {$far + $side * 0.08}]
             if {$net eq $rail} { set out $rail_li }
@@ -196,23 +213,17 @@ proc column_of {entries net {kind g}} {
 }
 
 proc chain {type x y width pitch reach items} {
-    # One diffusion, gates reaching down to their contacts
+    # Devices on one diffusion, gates reaching down to their contacts
     set places {}
-    set first $x
     foreach item $items {
-        if {[llength $item] == 1} {
-            if {$item ne "-"} {
-                rect [dict get {n ndc p pdc} $type] [expr {$x - 0.085}] [expr {$y + 0.06}] [expr {$x + 0.085}] [expr {$y + $width - 0.06}]
-                rect li [expr {$x - 0.085}] [expr {$y - 0.02}] [expr {$x + 0.085}] [expr {$y + $width + 0.02}]
-            }
-        } else {
+        if {[llength $item] == 2} {
             set half [expr {[lindex $item 1] / 2}]
-            rect poly [expr {$x - $half}] $reach [expr {$x + $half}] [expr {$y + $width + 0.13}]
+            fet $type $x [expr {$y + $width / 2}] $width [lindex $item 1] $pitch
+            rect poly [expr {$x - $half}] $reach [expr {$x + $half}] [expr {$y - 0.10}]
         }
         lappend places $x
         set x [expr {$x + $pitch}]
     }
-    rect [dict get {n ndiff p pdiff} $type] [expr {$first - 0.125}] $y [expr {[lindex $places end] + 0.125}] [expr {$y + $width}]
     return $places
 }
 
@@ -233,11 +244,15 @@ proc drop {x y} {
 # LOGIC COLUMNS
 # Gate matrix, left to right. A contact column names its net on the NMOS and PMOS rows (- for
 # none), a gate column its net with L and W for NMOS then PMOS, and break ends the diffusions.
+# Transistors of different W never share a contact, because the kit draws each contact to its
+# own W and the two cut arrays would not line up.
 set columns {
     {c ref_p_gate VDDA}
     {g up_late 0.15 0.84 0.25 1.68}
     {c - ref_p_gate}
     {g hiz_b 0.15 0.84 0.25 1.68}
+    {c VSSA VDDA}
+    break
     {c VSSA VDDA}
     {g up_d2 0.15 0.42 0.25 0.84}
     {c up_late up_late}
@@ -260,6 +275,8 @@ set columns {
     {g dn_b 0.15 1.26 0.25 0.84}
     {c - vcm_off}
     {g hiz_b 0.15 1.26 0.25 0.84}
+    {c VSSA VDDA}
+    break
     {c VSSA VDDA}
     {g vcm_off 0.15 0.42 0.25 0.84}
     {c vcm_on vcm_on}
@@ -293,7 +310,7 @@ set well_top 3.10
 set top 13.60
 set chain_x 9.30                ;# switch chain, first contact
 set chain_pitch 0.45            ;# wide enough for a met2 drop from every column
-set mrp_x 13.70
+set mrp_x 13.72
 
 # Channel tracks, bottom (T1) to top. vcm_off reaches on to the riser for XM1 and ref_p_gate
 # to the one for MRP.
@@ -309,7 +326,7 @@ undo disable
 load kaistep_driver -force
 
 # LOGIC
-set logic [matrix $columns 0.40 $pitch 0.52 {p 0.75 VDDA 0.255} {n 5.11 VSSA 5.605} $tracks $pads]
+set logic [matrix $columns 0.40 $pitch 0.56 {p 0.75 VDDA 0.255} {n 5.11 VSSA 5.605} $tracks $pads]
 set width [expr {[lindex $logic end 0] + 0.40}]
 
 # Inputs from the bottom edge
@@ -374,17 +391,20 @@ foreach x [list $vss_x $cap_bot_x] {
 }
 
 # VREFP switch
-set mrp_y 7.40
-set mrp_contact 7.02
-set mrp [chain p $mrp_x $mrp_y 6.0 0.34 [expr {$mrp_contact - 0.165}] {VREFP {ref_p_gate 0.15} BOT {ref_p_gate 0.15} VREFP}]
-lassign $mrp vrefp_left mrp_gate_left mrp_bot mrp_gate_right vrefp_right
+set mrp_y 7.29
+set mrp_contact 6.91
+lassign [lmap step {0 1 2 3 4} {expr {$mrp_x + $step * $pitch}}] vrefp_left mrp_gate_left mrp_bot mrp_gate_right vrefp_right
+fet p $mrp_bot [expr {$mrp_y + 3.0}] 6.0 0.15 $pitch 2
 rect poly [expr {$mrp_gate_left - 0.075}] [expr {$mrp_contact - 0.165}] [expr {$mrp_gate_right + 0.075}] [expr {$mrp_y - 0.13}]
+foreach x [list $mrp_gate_left $mrp_gate_right] {
+    rect poly [expr {$x - 0.075}] [expr {$mrp_y - 0.13}] [expr {$x + 0.075}] [expr {$mrp_y - 0.10}]
+}
 poly_contact $mrp_bot $mrp_contact
 mcon $mrp_bot $mrp_contact
 via1 $mrp_bot $mrp_contact
 
 # MRP's well and its tap on VREFP
-set tap_x [expr {$vrefp_right + 0.535}]
+set tap_x [expr {$vrefp_right + 0.555}]
 rect nsd [expr {$tap_x - 0.14}] $mrp_y [expr {$tap_x + 0.14}] [expr {$mrp_y + 6.0}]
 rect nsc [expr {$tap_x - 0.085}] [expr {$mrp_y + 0.12}] [expr {$tap_x + 0.085}] [expr {$mrp_y + 5.88}]
 rect li [expr {$tap_x - 0.085}] [expr {$mrp_y + 0.04}] [expr {$tap_x + 0.085}] [expr {$mrp_y + 5.96}]
@@ -396,8 +416,9 @@ foreach x [list $vrefp_left $vrefp_right $tap_x] {
 }
 foreach y {12.95 13.27} { via1 $mrp_bot $y }
 
-# The well runs to the cell edge, where a mirrored neighbour's merges with it.
-rect nwell [expr {$vrefp_left - 0.305}] [expr {$mrp_y - 0.18}] $width [expr {$mrp_y + 6.18}]
+# The well runs to the cell edge, where a mirrored neighbour's merges with it. The kit's own
+# well reaches 0.18 um past the gate poly, so MRP sits low enough to keep it inside the cell.
+rect nwell [expr {$vrefp_left - 0.325}] [expr {$mrp_y - 0.31}] $width [expr {$mrp_y + 6.31}]
 
 # BOT strap at the top edge
 set bot_strap [list [expr {$bot_x - 0.20}] 12.75 [expr {$mrp_bot + 0.20}] $top]
@@ -437,33 +458,27 @@ rect li [expr {$bootstrap_x + 0.02}] $low [expr {$tap_right - 0.12}] $high
 rect mcon [expr {$bootstrap_x + 0.20}] $low [expr {$tap_right - 0.30}] $high
 rect metal1 [expr {$bootstrap_x - 0.10}] [expr {$low - 0.03}] $tap_right [expr {$high + 0.03}]
 note cap_top metal1 [expr {$bootstrap_x - 0.10}] [expr {$low - 0.03}] [expr {$bootstrap_x + 0.30}] [expr {$high + 0.03}]
-rect nwell [expr {$bootstrap_x - 0.305}] 8.62 [expr {$tap_right + 0.18}] [expr {[lindex $cap_tap 1] + 0.18}]
+rect nwell [expr {$bootstrap_x - 0.325}] 8.49 [expr {$tap_right + 0.18}] [expr {[lindex $cap_tap 1] + 0.18}]
 
 # MIM CAPACITOR
 # XCB sits left of the bootstrap and over the logic, 1.34 um below the rails because capm keeps
-# that much from other met3. Its plate reaches right as a tab onto the cap_bot track, and the
-# top plate leaves on met4 for a landing beside the cap_top tap.
-set capm {0.44 1.96 7.44 8.96}
-lassign $capm left bottom right high
-rect metal3 [expr {$left - 0.14}] [expr {$bottom - 0.14}] [expr {$right + 0.14}] [expr {$high + 0.14}]
-rect mimcap {*}$capm
-rect mimcc 1.00 8.35 6.90 8.85
-
-# Bottom plate tab
-rect metal3 [expr {$right + 0.14}] 7.40 [expr {$tab_x + 0.205}] 7.90
+# that much from other met3. The kit brings the bottom plate up on a via3 column at its right
+# side, under the cap_bot drop at tab_x. The top plate leaves on met4 above that column, 0.3 um
+# clear of it, for a landing beside the cap_top tap.
+place sky130_fd_pr__cap_mim_m3_1 4.67 5.46 {w 7 l 7}  ;# capm at 0.44 to 7.44, 1.96 to 8.96
 via2 $tab_x 7.65
 via1 $tab_x 7.65
 
 # Top plate landing
 set landing_x 11.55
-rect metal3 11.35 9.20 12.15 9.80
-via2 $landing_x 9.50
-square via3 11.95 9.50 0.16
+rect metal3 11.35 9.37 12.15 9.97
+via2 $landing_x 9.67
+square via3 11.95 9.67 0.16
 set tap_y [expr {([lindex $cap_tap 0] + [lindex $cap_tap 1]) / 2}]
-rect metal2 [expr {$landing_x - 0.13}] 9.50 [expr {$landing_x + 0.13}] $tap_y
+rect metal2 [expr {$landing_x - 0.13}] 9.67 [expr {$landing_x + 0.13}] $tap_y
 via1 $landing_x $tap_y
-rect metal4 0.95 8.30 7.05 9.80
-rect metal4 6.45 9.30 12.20 9.80
+rect metal4 6.45 8.30 7.05 9.92
+rect metal4 6.45 9.42 12.20 9.92
 
 # CONNECTIONS
 # Chain to bootstrap and logic
