@@ -28,19 +28,22 @@ cfreeoutn free_outn 0 10f
 * Clock low and enable high keep the tail on and the reset devices off. The latch nodes are
 * tied to the supply, so the latch pairs stay off. Each integration node is held at its
 * mid-integration voltage through a noiseless 1 H inductor, which carries the pair's DC
-* current and is open across the noise band. The holds start at the supply, so that a failed
-* measurement fails the rail check below. At 0 V the latch NMOS conducted 0.44 mA from the held
-* latch nodes, and the extracted comparator's transient stopped at its first step.
+* current and is open across the noise band. The inductors are 1 nH in the transient and set to
+* 1 H after it, because at 1 H the transient stopped in its first step on the extracted
+* comparator at some corners (design notes). The holds start at the supply, so that the latch
+* pairs carry no current in the transient and a failed measurement fails the rail check below.
 vheldclk held_clk 0 0
 vheldcm held_inn 0 {vcm}
 vdiff held_inp held_inn dc 0 ac 1
 xheld vdda 0 held_clk vdda held_inp held_inn held_outp held_outn kaistep_comparator
 vlatp xheld.latp 0 {vdd}
 vlatn xheld.latn 0 {vdd}
-lholdp xheld.intp holdp 1
-lholdn xheld.intn holdn 1
+lholdp xheld.intp holdp 1n
+lholdn xheld.intn holdn 1n
 vholdp holdp 0 {vdd}
 vholdn holdn 0 {vdd}
+cheldoutp held_outp 0 10f
+cheldoutn held_outn 0 10f
 .nodeset v(held_outp)=0 v(held_outn)={vdd}
 
 .control
@@ -71,6 +74,8 @@ set band_hz = "$&band_hz"
 print t_int_ns band_hz
 
 * HELD OPERATING POINT
+alter lholdp = 1
+alter lholdn = 1
 alter vholdp dc = $&vmid_p
 alter vholdn dc = $&vmid_n
 op

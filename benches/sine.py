@@ -79,7 +79,7 @@ def main(conversions):
     # TRANSISTORS
     started = time.process_time()
     converter = Converter(header, netlist, folder, vdd, vcm, conversions=conversions,
-                          decision_reltol=DECISION_RELTOL, decision_cycles=COMPARISON_CYCLES,
+                          decision_reltol=DECISION_RELTOL, comparison_cycles=COMPARISON_CYCLES,
                           differential=differential, saved=PROBES)
     codes = [converter.convert() for _ in range(conversions)]
     seconds = time.process_time() - started

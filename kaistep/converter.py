@@ -54,12 +54,13 @@ class Converter:
     """Converts one input per call. Inputs and modes change just after the previous DONE.
 
     With `differential` (volts against time) INP and INN follow it around VCM for the whole run
-    instead, and each call converts whatever was sampled. The evaluation half of every cycle in
-    `decision_cycles` runs at `decision_reltol` when that is given.
+    instead, and each call converts whatever was sampled. When `decision_reltol` is given, the
+    evaluation half of every cycle in `decision_cycles` (test mode) or `comparison_cycles`
+    (normal conversions) runs at it.
     """
 
     def __init__(self, header, netlist, folder, vdd, vcm, precharge=True, conversions=200, reltol=None,
-                 decision_reltol=None, decision_cycles=(14,), differential=None, saved=()):
+                 decision_reltol=None, decision_cycles=(14,), comparison_cycles=(), differential=None, saved=()):
         self.folder = Path(folder)
         self.vdd, self.vcm = vdd, vcm
         self.index = 0
@@ -95,6 +96,7 @@ class Converter:
         self.reltol = reltol if reltol is not None else 1e-3
         self.decision_reltol = decision_reltol
         self.decision_cycles = decision_cycles
+        self.comparison_cycles = comparison_cycles
 
     def _start(self, index):
         return FIRST_CONVERSION + index * CYCLES * PERIOD
@@ -122,10 +124,10 @@ class Converter:
             raise SimulationError(f"{name} is undecided at {value:.3f} V")
         return int(value > self.vdd / 2)
 
-    def _run_conversion(self, start):
+    def _run_conversion(self, start, cycles):
         if self.decision_reltol is not None:
             # Only the comparator's evaluation in these cycles runs at the tight tolerance.
-            for cycle in self.decision_cycles:
+            for cycle in cycles:
                 self._run_to(start + (cycle + 0.5) * PERIOD)
                 self.spice.command(f"option reltol={self.decision_reltol:g}")
                 self._run_to(start + (cycle + 1) * PERIOD)
@@ -135,7 +137,7 @@ class Converter:
     def convert(self, vd=None):
         """A normal conversion of the differential input vd (volts); returns its code."""
         self._apply(vd, False, 0)
-        self._run_conversion(self._start(self.index))
+        self._run_conversion(self._start(self.index), self.comparison_cycles)
         if not self._logic("v(done)"):
             raise SimulationError(f"no DONE in conversion {self.index}")
         code = int("".join(str(self._logic(f"v(code{bit})")) for bit in range(9, -1, -1)), 2)
@@ -150,7 +152,7 @@ class Converter:
         had the whole conversion to settle.
         """
         self._apply(vd, True, force)
-        self._run_conversion(self._start(self.index))
+        self._run_conversion(self._start(self.index), self.decision_cycles)
         decision = self._logic("v(dec)")
         self.index += 1
         self.conversions += 1

@@ -8,8 +8,9 @@ StrongARM comparator with an SR output latch decides, and a SystemVerilog contro
 16-cycle conversion, power-down and a test mode that forces a code and reports each decision, so
 that a production tester can recover the four MSB weights.
 
-Every analog block is built in transistors, and the DAC's unit array is drawn and extracted, so
-every converter bench simulates the extracted array with the other blocks' schematics. A
+Every analog block is built in transistors. The DAC's unit array, the comparator and the switch
+driver are drawn and extracted, so every converter bench simulates those three extracted with the
+schematics of the bootstraps, the input switches and the top switch. A
 behavioural model in Python and in real-number SystemVerilog takes its weights, offset and noise
 from transistor runs at each corner and mismatch sample, and gives the SNDR near Nyquist. The
 controller has its own self-checking bench and reset test and goes through the stock OpenROAD
@@ -42,9 +43,9 @@ flow. `doc/datasheet.md` is the macro's datasheet.
 | kaistep_dac | `xschem/kaistep_dac.sch`, typed out by `scripts/gen_dac.py`; drawn by `layout/kaistep_dac.tcl` | 512 units of 2.21 µm x 2.21 µm a side as separate instances, groups of 256 to 1 and one dummy unit |
 | kaistep_bootstrap | `xschem/kaistep_bootstrap.sch` | constant-Vgs bootstrap, one a side, driving that side's input switches |
 | kaistep_input_switch | `xschem/kaistep_input_switch.sch` | bootstrapped NMOS switch from the input to one group, the same W = 4 µm in every group (20 instances) |
-| kaistep_driver | `xschem/kaistep_driver.sch` | tri-level bottom-plate driver with break-before-make and an NMOS VCM switch bootstrapped to VCM + VDDA |
+| kaistep_driver | `xschem/kaistep_driver.sch`; drawn by `layout/kaistep_driver.tcl` | tri-level bottom-plate driver with break-before-make and an NMOS VCM switch bootstrapped to VCM + VDDA; one cell for all twenty instances |
 | kaistep_top_switch | `xschem/kaistep_top_switch.sch` | top plates to VCM and P-to-N short, bootstrapped NMOS |
-| kaistep_comparator | `xschem/kaistep_comparator.sch` | clock gate, StrongARM with an NMOS LVT input pair, SR output latch |
+| kaistep_comparator | `xschem/kaistep_comparator.sch`; drawn by `layout/kaistep_comparator.tcl` | clock gate, StrongARM with an NMOS LVT input pair, SR output latch |
 | kaistep_analog | `spice/kaistep_analog.spice` | the analog level above the leaves: every analog instance, with every controller line a port, the dummy drivers' lines and both top plates included |
 | kaistep_core | `spice/kaistep_core.spice` | kaistep_analog and the controller's d_cosim instance (`spice/kaistep_ctrl.spice`), the dummy drivers' lines tied low |
 | kaistep_sar | `rtl/kaistep_sar.sv` | controller; in ngspice it runs in d_cosim (Icarus) |
@@ -78,6 +79,44 @@ kit's KLayout deck, LVS against the schematic, the extraction, and one own row, 
 ratio error of any group against its nominal weight (each side, and the pair as the converter
 switches it) on the extracted array at each corner. Its planted fault wires one unit of the
 group of 64 to the dummy's net and must fail LVS.
+
+## Comparator and driver layout
+
+![Comparator](doc/kaistep_comparator_layout.png)
+
+`layout/kaistep_comparator.tcl` and `layout/kaistep_driver.tcl` draw the two leaves whose
+parasitics matter most (`make layout`, and `make layout-png` for the comparator's picture above
+through `layout/plot_leaf.py`). Every transistor and MIM capacitor is a cell of the kit's own
+Magic device procedures (`magic::gencell_makecell` on `sky130::sky130_fd_pr__*`), placed at its
+centre. Wires, gate and via contacts, taps, wells and labels are plain paint. Both scripts label
+every internal net with its schematic name, so benches probe the extraction as they probe the
+schematic.
+
+The comparator (22.50 µm x 24.00 µm) is mirrored about the input pair's axis, the P half on the
+left. The pair is drawn as four fingers of 5 µm, A B B A in common centroid, each in a diffusion of
+its own, with a dummy finger on VSSA at each end that LVS drops. The latch, reset and set devices
+are mirrored about the same axis, the integration capacitors sit side by side over the pair with
+mirrored top-plate straps, and the clock lines stay at the far edges of the cell. An area of
+8.2 µm x 6.4 µm on the axis above the pair is left empty for a second input pair. A first drawing
+coupled clki 0.07 fF more to latp than to latn where the latch nets cross, which alone moved the
+offset on nominal devices from +0.16 mV to +0.82 mV at ss_cold (design notes, 'Drawn comparator
+decided half a millivolt the wrong way'). The redrawn crossing gives +0.09 mV there and -0.47 mV
+at tt, against the schematic's -0.39 mV (the offset deck on nominal devices, run by hand on the
+extraction, 2026-12-25).
+
+The driver (17.68 µm x 13.60 µm) has its logic in one double row along the bottom and its output
+switches along the top edge, where BOT leaves on a short met2 strap. Three n-wells hold the logic
+(VDDA), the VREFP switch (VREFP) and the VCM bootstrap's PMOS (cap_top). VREFP, VREFM and VCM run
+edge to edge on met3 over the switches. Copies abut side by side the same way round and mirrored
+against the right edge; mirrored against the left edge the bootstrap capacitor comes within
+capm.11 of the neighbour's met3.
+
+Each leaf has its own configuration of kind analog (`signoff/kaistep_comparator.toml`,
+`signoff/kaistep_driver.toml`): DRC in Magic's full rules and the kit's KLayout deck, LVS, the
+extraction, and one own row on the leaf alone at tt, ss_cold and ff_hot. The comparator's row is
+its decision time at 0.5 mV differential each way, from CLK falling to OUTP or OUTN at half
+supply, with both sides of the extracted array on its inputs. The driver's row is the settling of
+a group of 256 kit units to 0.25 LSB, up and down, from empty bootstraps.
 
 ## Model
 

@@ -338,21 +338,36 @@ Each failure met while building the converter, with its cause and its fix. Newes
 ## Drawn comparator decided half a millivolt the wrong way
 
 - Seen: the first drawn comparator passed DRC and LVS, but its decision-time bench at
-  ±0.5 mV on the extracted array found both copies deciding the same way. On nominal devices
-  its offset on the extracted array was +0.82 mV at tt, against +0.16 mV for the schematic.
+  ±0.5 mV on the extracted array found both copies deciding the same way at tt. The offset deck
+  on nominal devices at ss_cold gave +0.82 mV on the extraction against +0.16 mV on the
+  schematic.
 - Cause: clki coupled 0.174 fF to latp and 0.105 fF to latn where the two latch nets crossed
   near the axis. The clock falls by the whole supply at the start of evaluation and kicks the
   latch nodes apart just as the latch starts. Making only the couplings of latp and latn
   symmetric in the extracted netlist took the offset to +0.09 mV, while making intp and intn,
   INP and INN or setp and setn symmetric changed nothing.
-- Fix: FIX_COMPARATOR
+- Fix: the latch crossing was redrawn as an exact mirror image, latp and latn crossing on the
+  axis in met1 and met2, with the clki strap doubled in met2 over the crossing so that it faces
+  both alike (clki to latp and latn 0.173 and 0.176 fF). The same deck gives +0.09 mV at ss_cold
+  and -0.47 mV at tt on the extraction, against +0.16 and -0.39 mV on the schematic. The input
+  pair's own couplings still differ by up to 0.15 fF (intp and intn to VSSA 3.65 and 3.51 fF),
+  which the same hand symmetrising showed to move the offset by less than 0.01 mV.
 
 ## Noise deck's held copy stopped on the extracted comparator
 
-- Seen: with the extracted comparator, comparator_noise stopped in its first transient step
-  ('Timestep too small' at the held copy's input pair) and gave no figure.
-- Cause: the held copy's integration nodes started at 0 V, so the latch NMOS, whose gates sit at
-  the held latch nodes' supply level, conducted 0.44 mA into them. The schematic came through
-  this, the extraction's coupling capacitors did not.
-- Fix: the holds start at the supply. A failed measurement still leaves them at a rail, which
-  the rail check refuses. The schematic gives the same 0.267 mV at tt as before.
+- Seen: with the extracted comparator, comparator_noise and the noise deck of the parameter run
+  stopped in their first transient step ('Timestep too small' within 1e-13 s, at xheld.clkb,
+  at vfreebot or at the held pair's body) and gave no figure: at tt and 27 °C in the dc_codes
+  run of a trial CI run, and at ss_cold and 85 °C under `signoff sim`. Any small change to the
+  deck (a 50 ohm clock resistor, another hold level, another integration method) moved the
+  failure to another corner, and a run of the same deck outside signoff passed.
+- Cause: the held copy's integration nodes hang on 1 H inductors, which carry the pair's 5 uA.
+  In the first femtoseconds of the transient any change of that current is a large voltage on
+  the inductor, and with the extraction's coupling capacitors the first step did not converge.
+  With the inductors replaced by 1 mohm resistors the failing run went through. At first the
+  holds started at 0 V, where the latch NMOS conducted 0.44 mA from the held latch nodes.
+- Fix: the inductors are 1 nH in the transient and are set to 1 H (alter) before the held
+  operating point and the noise analysis, and the holds start at the supply. The held copy's
+  outputs are loaded with 10 fF like every other comparator output. All three corners at 85 °C
+  and at the parameter run's own temperatures passed on the schematic and on the extraction,
+  and the schematic's figures are those of the deck before (0.267 mV at tt, 85 °C).
