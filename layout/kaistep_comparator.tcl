@@ -6,12 +6,7 @@ set height 24.0
 set pair_y 5.2                  ;# input pair diffusion bottom
 set pair_w 5.0                  ;# one finger of MINP or MINN
 
-proc um {value} { return [format %.3fum $value] }
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
+source layout/paint.tcl
 
 # Draws in distances from the axis, on the left (side -1) or the right (side 1).
 proc side_rect {side layer d0 y0 d1 y1} {
@@ -33,12 +28,6 @@ proc via2_at {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     rect metal2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
     rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-}
-
-proc tag {name layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    label $name c $layer
-    port make
 }
 
 proc name {net layer x0 y0 x1 y1} {

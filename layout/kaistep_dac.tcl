@@ -67,18 +67,7 @@ set xpitch [expr {$unit + $track_first + $tracks * $track_pitch - $track_pitch +
 
 set size 34                     ;# 32 x 32 active units and the ring
 
-proc um {value} { return [format %.3fum $value] }
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
-
-proc tag {name layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    label $name c $layer
-    port make
-}
+source layout/paint.tcl
 
 # TABLE TO POSITIONS
 # Physical column and row count the ring as 0 and 33.

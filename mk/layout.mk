@@ -10,7 +10,7 @@ layout-png: doc/kaistep_dac_layout.png doc/kaistep_comparator_layout.png
 
 # Magic returns 0 after a Tcl error in its script, so the GDS is removed first and must exist
 # after. Each script ends by printing one line that starts with its cell's name.
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/paint.tcl
 	@mkdir -p build/gds
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
