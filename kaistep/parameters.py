@@ -14,9 +14,10 @@ LSB = 2.0 / FULL_SCALE
 GROUPS = [str(bit) for bit in range(8, -1, -1)] + ["d"]      # MSB first, dummy last
 LINE_EDGE = 0.3e-9                # the controller's output bridges
 CLOCK_EDGE = 0.5e-9
-# Each comparison of the bisection resets for 15 ns and evaluates for 15 ns, where a conversion
-# gives each half 31 ns; the comparator decides within 5 ns of the falling edge.
-DECISION_PERIOD = 30e-9
+# Each comparison of the bisection resets and evaluates for half a clock period each, as in a
+# conversion. The drawn comparator takes 12 ns at 0.5 mV at ss_cold, and the bisection's last
+# steps are under 0.05 mV, so a 15 ns evaluation left it undecided (design notes).
+DECISION_PERIOD = 62.5e-9
 SETTLE = {"8": 40e-9, "7": 40e-9}   # each group's edge, to well under 0.01 LSB at ss_cold
 SETTLE_SMALL = 24e-9
 COUPLING = 100e-15                # bench capacitor from each bisection source to its top plate

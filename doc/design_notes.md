@@ -371,3 +371,18 @@ Each failure met while building the converter, with its cause and its fix. Newes
   outputs are loaded with 10 fF like every other comparator output. All three corners at 85 °C
   and at the parameter run's own temperatures passed on the schematic and on the extraction,
   and the schematic's figures are those of the deck before (0.267 mV at tt, 85 °C).
+
+## Parameter run read the drawn comparator before it had decided
+
+- Seen: in the faults check of a trial CI run (commit a3b2b04), the model bench of the fault
+  drivers_16_32_swapped stopped at ss_cold, sample 1, with 'the comparator's output is undecided
+  at 0.960 V' in the parameter run's offset bisection. The row then had no figure there, so the
+  fault was not counted as caught. The same sample without the fault had passed.
+- Cause: each comparison of the bisection evaluated for 15 ns and was read 13 ns after the
+  clock fell. The drawn comparator takes 12.0 ns at 0.5 mV at ss_cold against 8.5 ns for the
+  schematic, and the bisection's last steps leave well under 0.05 mV, so a decision could still
+  be resolving when it was read. Which sample meets such a residue is a matter of the run's
+  exact step history.
+- Fix: the bisection's comparisons take a whole clock period, 31.25 ns of reset and 31.25 ns of
+  evaluation as in a conversion. The fault's five samples at ss_cold then all gave 31.2 dB, and
+  the parameter runs took 43 to 51 s of CPU time with five side by side.
