@@ -43,10 +43,10 @@ include mk/corners.mk
 include mk/flow.mk
 include mk/linearity.mk
 
-# DRAWN ARRAY, EXTRACTED
-extract: build/extracted/kaistep_dac.spice
-build/extracted/kaistep_dac.spice: build/gds/kaistep_dac.gds build/xschem/kaistep_dac.spice
-	signoff extract $(DAC_CONFIG) kaistep_dac
+# DRAWN LEAVES, EXTRACTED
+extract: $(DRAWN:%=build/extracted/%.spice)
+build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice
+	signoff extract signoff/$*.toml $*
 
 # ONE CONVERSION AT TYPICAL
 convert: deps netlists rtl extract

@@ -10,11 +10,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kaistep.codes import ideal_code  # noqa: E402
 from kaistep.converter import ROOT, Converter  # noqa: E402
 
-# The DAC array is drawn, so its extraction stands in for its schematic.
-LEAVES = [ROOT / "build/extracted/kaistep_dac.spice",
+# The array, the comparator and the driver are drawn, so their extractions stand in for their
+# schematics.
+LEAVES = [*(ROOT / "build/extracted" / f"{leaf}.spice" for leaf in ("kaistep_dac", "kaistep_comparator",
+                                                                    "kaistep_driver")),
           *(ROOT / "build/xschem" / f"{leaf}.spice" for leaf in ("kaistep_bootstrap", "kaistep_input_switch",
-                                                                   "kaistep_driver", "kaistep_top_switch",
-                                                                   "kaistep_comparator"))]
+                                                                   "kaistep_top_switch"))]
 
 
 def main():

@@ -101,7 +101,7 @@ mirrored top-plate straps, and the clock lines stay at the far edges of the cell
 coupled clki 0.07 fF more to latp than to latn where the latch nets cross, which alone moved the
 offset on nominal devices from +0.16 mV to +0.82 mV at ss_cold (design notes, 'Drawn comparator
 decided half a millivolt the wrong way'). The redrawn crossing gives +0.09 mV there and -0.47 mV
-at tt, against the schematic's -0.39 mV (the offset deck on nominal devices, run by hand on the
+at tt, against the schematic's -0.39 mV (the offset deck on nominal devices, run outside signoff on the
 extraction, 2026-12-25).
 
 The driver (17.68 µm x 13.60 µm) has its logic in one double row along the bottom and its output
@@ -130,10 +130,11 @@ sources with 0.3 ns edges:
   driver, and each weight is 1024 times its top-plate step over the sum of the side's ten steps.
   The top-plate parasitic then divides out, as it does in the converter, and a wiring slip in
   kaistep_analog moves the weights.
-- The gain of a side is the sum of its steps over the bottom-plate swing (0.927 at tt, 0.938 at
-  ss_cold and 0.912 at ff_hot in the weights runs of the CI run of c0376fe).
+- The gain of a side is the sum of its steps over the bottom-plate swing (0.926 at tt, 0.938 at
+  ss_cold and 0.912 at ff_hot in the weights runs of the CI run of f074460).
 - The comparator's offset is found by a bisection on the held top plates, moved through two
-  100 fF bench capacitors, and referred to the input by the gain.
+  100 fF bench capacitors, and referred to the input by the gain. Each comparison takes a whole
+  clock period, as in a conversion.
 - The noise is the comparator_noise deck's `.noise` estimate at the same corner on nominal
   devices, referred to the input by the gain.
 
@@ -178,39 +179,60 @@ routed netlist simulated over 300 conversions (`flow/activity_tb.sv`).
 
 ## Results
 
-Every converter figure below simulates the extracted DAC array (`signoff extract` of
-`layout/kaistep_dac.tcl`'s GDS, capacitance only) with the schematics of the other blocks, which
-are not drawn. The comparator and driver rows run those blocks' schematics alone, and the array's
-own row runs the extracted array alone. The model's figures come from the model with the
-parameters of a transistor run of that kind at the same corner and sample. The rows' figures
-come from the CI run of commit c0376fe (`.ci/run` on a clean clone with an empty HOME, 2026-12-25),
-which ended SIGNOFF PASS for both `signoff/kaistep.toml` and `signoff/kaistep_dac.toml`, with
-all four planted faults caught. The CI run of 5396b6c gave the same figure for every row, own
-rows included. Analog power and comparator offset at ss_cold and ff_hot, which
-their rows take at tt only, come from the same run's dc_codes and from `make offset-corners`
-(2026-12-25, `doc/corners.md`). Power is the sum over VDDA, VREFP, VREFM and VCM of voltage
-times average current. `doc/datasheet.md` gives the same figures with their conditions.
+Every converter figure below simulates the whole converter on transistors with the DAC array,
+the comparator and the switch driver drawn and extracted (`signoff extract` of their GDS,
+capacitance only), and with the schematics of the bootstraps, the input switches and the top
+switch, which are not drawn yet. The netlist column calls this "array, comparator, driver
+extracted". The comparator rows run the extracted comparator alone with both sides of the
+extracted array on its inputs, the leaves' own rows run their extraction alone, and the model's
+figures come from the model with the parameters of a transistor run of that kind at the same
+corner and sample. The rows' figures come from the CI run of commit f074460 (`.ci/run` on a
+clean clone under /work with an empty HOME, 2026-12-25), which ended SIGNOFF PASS for
+`signoff/kaistep.toml`, `signoff/kaistep_dac.toml`, `signoff/kaistep_comparator.toml` and
+`signoff/kaistep_driver.toml`, with all four planted faults caught. Analog power and comparator
+offset at ss_cold and ff_hot, which their rows take at tt only, come from the same run's
+dc_codes and from `make offset-corners` (2026-12-25, on the same leaves). Power is the sum over
+VDDA, VREFP, VREFM and VCM of voltage times average current. `doc/datasheet.md` gives the same
+figures with their conditions.
 
 | Row of the specification | Limit | Netlist | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| dc_code_error_tt, eight dc conversions | 2 LSB at tt | extracted array | 0 LSB | | | met |
-| dc_code_error, eight dc conversions | 3 LSB | extracted array | 0 LSB | 0 LSB | 0 LSB | met |
-| wakeup_error, second code after PD falls | 2 LSB | extracted array | 0 LSB | 0 LSB | 0 LSB | met |
-| analog_power at 1 MS/s | 40 µW at tt (25 µW stretch) | extracted array | 16.7 µW | 15.3 µW | 19.0 µW | met |
-| powerdown_current | 200 nA | extracted array | 1.27 nA | 0.72 nA | 8.16 nA | met |
-| comparator_offset_sigma, 30 fixed seeds | 6 mV | comparator schematic | 3.11 mV | 3.01 mV | 3.14 mV | met |
-| comparator_noise at 85 °C, .noise estimate | 0.6 mV | comparator schematic | 0.267 mV | 0.244 mV | 0.282 mV | met |
-| sndr_model near Nyquist, least of five samples | 56 dB (59 dB stretch) | model | 60.7 dB | 60.9 dB | 60.3 dB | met |
-| msb_weight_error through test mode | 0.3 LSB | extracted array | 0.010 LSB | 0.083 LSB | 0.009 LSB | met |
-| model_agreement, eight dc conversions | 1 LSB | model against extracted array | 0 LSB | 0 LSB | 0 LSB | met |
-| sv_model_agreement (stretch) | 1 LSB | SV model against extracted array | 0 LSB | 0 LSB | 0 LSB | met |
+| dc_code_error_tt, eight dc conversions | 2 LSB at tt | array, comparator, driver extracted | 0 LSB | | | met |
+| dc_code_error, eight dc conversions | 3 LSB | array, comparator, driver extracted | 0 LSB | 0 LSB | 0 LSB | met |
+| wakeup_error, second code after PD falls | 2 LSB | array, comparator, driver extracted | 0 LSB | 0 LSB | 0 LSB | met |
+| analog_power at 1 MS/s | 40 µW at tt (25 µW stretch) | array, comparator, driver extracted | 19.9 µW | 17.9 µW | 22.8 µW | met |
+| powerdown_current | 200 nA | array, comparator, driver extracted | 0.87 nA | 0.46 nA | 7.78 nA | met |
+| comparator_offset_sigma, 30 fixed seeds | 6 mV | comparator extracted, extracted array on its inputs | 3.26 mV | 3.32 mV | 3.45 mV | met |
+| comparator_noise at 85 °C, .noise estimate | 0.6 mV | comparator extracted, extracted array on its inputs | 0.240 mV | 0.219 mV | 0.254 mV | met |
+| sndr_model near Nyquist, least of five samples | 56 dB (59 dB stretch) | model | 60.8 dB | 61.0 dB | 60.5 dB | met |
+| msb_weight_error through test mode | 0.3 LSB | array, comparator, driver extracted | 0.041 LSB | 0.011 LSB | 0.040 LSB | met |
+| model_agreement, eight dc conversions | 1 LSB | model against array, comparator, driver extracted | 0 LSB | 0 LSB | 0 LSB | met |
+| sv_model_agreement (stretch) | 1 LSB | SV model against array, comparator, driver extracted | 0 LSB | 0 LSB | 0 LSB | met |
 | logic_bench_failures, logic_reset_unknowns | 0, 0 | RTL with the SV model | 0, 0 | | | met |
 | flow_route_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | routed controller, slow and fast Liberty | 0, 2.764 ns, 0.159 ns | | | met |
 
+The converter has also converted a sine on transistors (`make sine`, 2026-12-25, on the same
+drawn leaves, before the parameter run's bisection took a whole clock period). A coherent sine
+of 31 cycles in 64 conversions (484.4 kHz) at -0.5 dBFS, with every comparison's evaluation at
+`reltol=1e-4`, gives the SNDR of a sine fit on the transistors' codes and on the model's codes
+at the same sampling instants:
+
+| Sine near Nyquist, 64 conversions | Netlist | tt | ss_cold |
+|---|---|---|---|
+| SNDR, sine fit on the transistors' codes | array, comparator, driver extracted | 61.17 dB | 61.62 dB |
+| SNDR, sine fit on the model's codes | model | 60.63 dB | 61.57 dB |
+
+Sixty-four points give the SNDR to about half a dB, which is the scatter between the two. The
+model's input is the source's differential at the top switch's opening, while the bottom plates
+trail the source through 1 kohm and the input switch by 9.12 ns at tt and 10.85 ns at ss_cold, so
+individual codes differ by up to 14 and 16 LSB near Nyquist. A pure delay leaves the sine fit
+unchanged, and with the model's input taken that much earlier the codes agree within 1 LSB
+(the bench's own lines).
+
 The controller's power at 16 MHz, from the flow's routed netlist with the activity of 300
-simulated conversions at the typical Liberty, is 78.1 µW, so the macro takes 97.1 µW at ff_hot,
-where the model's SNDR is least (60.3 dB, ENOB 9.72). The Walden figure of merit there,
-P / (2^ENOB fs), is 115 fJ a conversion step, of which the analog part is 22.5 fJ.
+simulated conversions at the typical Liberty, is 78.1 µW, so the macro takes 100.9 µW at ff_hot,
+where the model's SNDR is least (60.5 dB, ENOB 9.75). The Walden figure of merit there,
+P / (2^ENOB fs), is 117 fJ a conversion step, of which the analog part is 26.4 fJ.
 The controller's 403 cells, taps included, are 3,256 µm² of cell area in a core of 8,175 µm²
 (the flow bench of the same run).
 
@@ -218,48 +240,58 @@ The project's own rows, from the same CI run:
 
 | Own row | Bound | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| controller outputs over the first 100 ns of dc_codes, wakeup and powerdown, summed | at most 0.1 V | extracted array | 0 V | 0 V | 0 V |
-| least bootstrap charge at the second tracking after a wake from empty, against settled | at least 95 % | extracted array | 100.00 % | 100.00 % | 99.71 % |
-| least distance of a threshold from its search window's end | at least 0.5 LSB | extracted array | 3.97 LSB | 3.84 LSB | 3.97 LSB |
-| largest difference of the model's threshold from the transistors' over the weights bench's nine forced codes | at most 0.5 LSB | model against extracted array | 0.111 LSB | 0.167 LSB | 0.043 LSB |
-| settling of the group of 256 to 0.25 LSB, up and down, from empty bootstraps | at most 25 ns | driver schematic, 256 kit units | 12.6, 13.9 ns | 19.3, 21.3 ns | 8.7, 10.3 ns |
+| controller outputs over the first 100 ns of dc_codes, wakeup and powerdown, summed | at most 0.1 V | array, comparator, driver extracted | 0 V | 0 V | 0 V |
+| least bootstrap charge at the second tracking after a wake from empty, against settled | at least 95 % | array, comparator, driver extracted | 99.73 % | 99.79 % | 99.61 % |
+| least distance of a threshold from its search window's end | at least 0.5 LSB | array, comparator, driver extracted | 3.91 LSB | 3.97 LSB | 3.97 LSB |
+| largest difference of the model's threshold from the transistors' over the weights bench's nine forced codes | at most 0.5 LSB | model against array, comparator, driver extracted | 0.069 LSB | 0.049 LSB | 0.058 LSB |
+| settling of the group of 256 to 0.25 LSB, up and down, from empty bootstraps | at most 25 ns | driver extracted, 256 kit units | 12.0, 12.7 ns | 18.8, 20.0 ns | 8.2, 9.2 ns |
+| decision time at 0.5 mV differential, slower way (`signoff/kaistep_comparator.toml`) | at most 15 ns | comparator extracted, extracted array on its inputs | 8.59 ns | 12.04 ns | 6.79 ns |
+| settling of the group of 256, slower of up and down (`signoff/kaistep_driver.toml`) | at most 25 ns | driver extracted, 256 kit units | 12.7 ns | 20.0 ns | 9.2 ns |
 | largest ratio error of a group of the array against its nominal weight: P side, N side, the pair (`signoff/kaistep_dac.toml`) | at most 0.25 LSB | extracted array alone | 0.014, 0.013, 0.008 LSB | 0.011, 0.011, 0.007 LSB | 0.017, 0.016, 0.010 LSB |
+
+The comparator's decision-time bound is half the 31.25 ns evaluation phase, which leaves room
+for the controller's setup and for inputs far below 0.5 mV. The schematic took 6.0, 8.5 and 4.9
+ns, and the extraction's wiring slows it by about 40 % (its integration time at 85 °C grows
+from 4.0 to 5.3 ns at tt in comparator_noise). The
+driver's bound leaves 6 ns of the 31.25 ns high phase for the controller's clock-to-output delay
+and margin, and the extracted driver settles as its schematic did (19.3 and 21.3 ns at ss_cold).
 
 The bound of the model's thresholds is half an LSB, because the dc inputs sit at mid-code, half
 an LSB from both of their transitions, so a model within it converts them to the transistors'
-codes. The parameter run's offset on nominal devices (+0.045, -0.091 and -0.019 LSB at tt,
-ss_cold and ff_hot) and the weights bench's through the converter (-0.031, -0.094 and +0.031
-LSB) differ by at most 0.08 LSB. At ss_cold the transistors' seven narrow thresholds lie 0.16
-LSB above their ideal plus the offset found at FORCE[9:1] = 256, and the model's do not, which
-gives the 0.167 LSB there. This is the band in which the simulator sets a small-input decision
-at ss_cold (design notes, 'Thresholds at ss_cold lay 0.28 LSB from their ideal plus offset').
+codes. The parameter run's offset on nominal devices (-0.110, -0.090 and -0.071 LSB at tt,
+ss_cold and ff_hot) and the weights bench's through the converter (-0.031, -0.031 and -0.094
+LSB) differ by at most 0.08 LSB.
 
 The eight dc conversions give codes 5, 100, 300, 511, 512, 700, 900 and 1018, each the ideal
 code, at every corner, and both models give the same codes. The first conversion after a wake
-from empty bootstrap capacitors is not valid (codes 511, 511 and 0 at tt, ss_cold and ff_hot,
+from empty bootstrap capacitors is not valid (codes 255, 255 and 0 at tt, ss_cold and ff_hot,
 against 900), so the first code after PD falls must be discarded; the second is exact. The
 weights bench runs the comparator's evaluation in cycle 14, the decision that its search reads,
-at `reltol=1e-4`, because at the default tolerance a decision on less than about 0.3 LSB is set
-by the simulator at ss_cold (design notes, 'Thresholds at ss_cold lay 0.28 LSB from their ideal
-plus offset' and 'CI took 53 minutes once the model and the flow were in'). The
-comparator noise is an estimate from `.noise` of the integration stage at its mid-integration
-bias, because ngspice has no periodic noise analysis. The model bench takes it at the bench's
-own corner and temperature on nominal devices (0.243, 0.187 and 0.309 mV referred to the input at tt,
-ss_cold and ff_hot). The analog power at tt is 16.7 µW (VDDA 9.7 µW, references and VCM
-7.0 µW).
+at `reltol=1e-4`, and the dc_codes and wakeup decks run whole at `reltol=1e-4`, because at the
+default tolerance a decision on less than about half an LSB is set by the simulator (design
+notes, 'Thresholds at ss_cold lay 0.28 LSB from their ideal plus offset' and 'Codes near a
+transition were set by the simulator's tolerance'). The comparator noise is an estimate from
+`.noise` of the integration stage at its mid-integration bias, because ngspice has no periodic
+noise analysis. The model bench takes it at the bench's own corner and temperature on nominal
+devices (0.219, 0.169 and 0.278 mV referred to the input at tt, ss_cold and ff_hot). The
+analog power at tt is 19.9 µW (VDDA 12.8 µW, references and VCM 7.1 µW), against 16.7 µW with
+the comparator and driver schematics and their estimated wire loads. We put most of the
+difference down to the twenty drivers' drawn wiring (69 fF a driver in the extraction, against
+11 fF of estimated loads).
 
 Each side of the extracted array is 5.82 pF at tt (7.00 pF at ss_cold, 4.79 pF at ff_hot, from
 the weights runs of the same CI run), of which each unit is about 11.4 fF including its own
 wiring. The extracted netlist (`make extract`, 2026-12-25) holds 428 fF from each top plate to
-VSSA, most of it from the screens, and the parameter run's gain of 0.927 a side at tt is the
+VSSA, most of it from the screens, and the parameter run's gain of 0.926 a side at tt is the
 share of each top plate's capacitance that samples the input. `doc/yield.md` sizes the unit,
 `doc/corners.md` records the crossing corners and the converter under mismatch,
 `doc/linearity.md` the model's code-density linearity and long spectra, and
 `doc/design_review.rst` lists each review finding with its test or run.
 
-`signoff/pending`, which CI prints, lists what is not built or not met. Every row and block of
-the specification is built and met, and the one item left is the parameter run's CPU time
-(below).
+`signoff/pending`, which CI prints, lists what is not built or not met. Every row of the
+specification is met with the array, the comparator and the driver extracted. The bootstraps,
+the input switches and the top switch are not drawn yet, the noise-shaping mode and the macro
+are not built, and the parameter run's CPU time stays listed (below).
 
 ## Use
 
@@ -275,10 +307,11 @@ These targets are not run by CI:
 
 | Target | Runs |
 |---|---|
-| `make layout`, `make layout-png`, `make extract` | the array's GDS, its picture, and its extraction (`build/extracted/kaistep_dac.spice`) |
+| `make layout`, `make layout-png`, `make extract` | the drawn leaves' GDS, the pictures of the array and the comparator, and the leaves' extractions (`build/extracted/NAME.spice`) |
 | `make yield`, `make yield-mc` | the unit's sizing by the yield equation, and the Monte Carlo of the array (`doc/yield.md`) |
 | `make driver-settling` | each driver group's settling at ss_cold |
 | `make offset-corners` | the comparator offset's 30 samples at ss_cold and ff_hot |
+| `make sine` | a coherent sine of 64 conversions near Nyquist through the converter at tt and ss_cold, side by side, with the SNDR of the transistors' codes and of the model's |
 | `make crossings` | each block's shortest bench and the wake-up deck at the crossing corners (`doc/corners.md`) |
 | `make mismatch` | the converter from a wake under three mismatch draws at tt and ss_cold (`doc/corners.md`) |
 | `make flow` | the controller through the stock flow into `build/flow`, with the flow bench's figures |
@@ -292,9 +325,9 @@ configuration for `signoff sim`; no row reads it, so `signoff run` and CI leave 
 
 | Tool | Used for |
 |---|---|
-| ngspice 45 with libngspice and XSPICE d_cosim | every transistor bench; the weights bench steps ngspice as a shared library |
+| ngspice 45 with libngspice and XSPICE d_cosim | every transistor bench; the weights and sine benches step ngspice as a shared library |
 | xschem | netlists of the leaf schematics |
-| Magic 8.3, Netgen, KLayout | the array's layout, its DRC, extraction and LVS (through signoff) |
+| Magic 8.3 with the kit's device procedures, Netgen, KLayout | the drawn leaves' layout, their DRC, extraction and LVS (through signoff), and the layout pictures |
 | Icarus Verilog 13 (with its ngspice shim) | the controller inside ngspice, the real-number model, the logic bench and reset test |
 | OpenROAD-flow-scripts with Yosys and OpenROAD | the controller's flow on sky130hd, its slack and power |
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
@@ -305,33 +338,50 @@ controls, 12 result bits), because the Icarus shim of d_cosim drops ports wider 
 
 ## Bench wall times
 
-From the CI run of commit c0376fe (2026-12-25), with up to eight runs side by side on 8 cores,
-except `bootstrap_start`, which CI does not run (`signoff sim`, 2026-12-25).
+From the CI run of commit f074460 (2026-12-25), with up to eight runs side by side on 8 cores,
+each run's time taken from the first and last files written in its folder. `bootstrap_start`,
+which CI does not run, is from `signoff sim` (2026-12-25), and the sine from `make sine`.
 
 | Bench | Corner | Work | Wall time |
 |---|---|---|---|
-| dc_codes | each | 8 conversions, the parameter run and both models | 4.4 to 5.2 min |
-| wakeup | each | 4 conversions after power-down | 2.5 to 2.6 min |
-| powerdown | each | 2 µs with PD high | 43 to 46 s |
-| comparator_offset | tt | one of 30 samples, at `reltol=1e-5` | 18 to 27 s |
-| comparator_noise | each | .noise at 85 °C | 4 to 5 s |
-| model | each | one of 15 samples: the parameter run, the noise deck and a 4096-point record | 41 to 62 s |
-| weights | each | 58 test-mode conversions and the parameter run | 18 to 20 min (18.2 to 19.8 s of CPU time a conversion) |
-| driver_settling | each | 800 ns | 36 to 42 s |
+| dc_codes | each | 8 conversions at `reltol=1e-4`, the parameter run and both models | 7.6 to 7.9 min |
+| wakeup | each | 4 conversions after power-down at `reltol=1e-4` | 3.9 min |
+| powerdown | each | 2 µs with PD high | 47 to 50 s |
+| comparator_offset | tt | one of 30 samples, at `reltol=1e-5` | 34 to 44 s |
+| comparator_noise | each | .noise at 85 °C | a few seconds |
+| model | each | one of 15 samples: the parameter run, the noise deck and a 4096-point record | 38 to 60 s |
+| weights | each | 58 test-mode conversions and the parameter run | 17.9 to 20.1 min (17.6 to 19.9 s of CPU time a conversion) |
+| driver_settling | each | 800 ns | 37 to 42 s |
 | logic | none | the logic bench and the reset test in Icarus | 1 s |
-| flow | none | the stock flow on one core, three report sessions | 2.7 min |
-| dac_array and the rest of `signoff/kaistep_dac.toml` | all three | DRC, LVS, extraction, three ac runs, the fault | under 1 min for the whole configuration |
+| flow | none | the stock flow on one core, three report sessions | 2.1 min |
+| the drawn leaves' own configurations | all three | DRC, LVS, extraction and own rows of the array, the comparator and the driver, and the array's fault, one after another on one core | 3 min for the three |
 | bootstrap_start | ss_cold | sampling front end from empty bootstraps | 12 s |
+| sine | tt, ss_cold | 64 conversions with every comparison at `reltol=1e-4`, and the parameter run | 1,661 and 1,518 s of CPU time for the conversions |
 
-The parameter run took 34 to 57 s of CPU time in each of the 21 runs of dc_codes, the model
-bench and the weights bench in the CI run of c0376fe, but 41 to 72 s in the CI run of 9f02511
-on the same code, against its budget of one core-minute, so the budget is not always met with
-the machine full (`signoff/pending`). Alone at tt it takes 38 s, of which reading the models and
-the netlist is 11 to 17 s (design notes, 'Parameter run cost more than a core-minute').
+The CPU time of the dc_codes deck alone at tt (eight conversions and the lead-in, ngspice -b on
+the deck that `signoff sim` wrote, 2026-12-25, before this run) is:
 
-CI runs both configurations side by side and every bench at the three corners side by side. In
-the CI run of c0376fe, `make test` took 33.0 minutes on 8 cores: the spec check 25.9 minutes,
-most of it the three weights runs, which start 5.5 minutes in behind the runs of the rows before
-them, and the faults check 6.9 minutes at its end. The CI run of 9f02511, with the same code and
-the same figures, took 38.5 minutes (spec check 31.6, weights 23.5 to 25.5 minutes, faults 6.8),
-so the wall time varies by about a sixth between runs on this machine.
+| Leaves | `reltol=1e-3` | `reltol=1e-4` |
+|---|---|---|
+| array extracted, comparator and driver schematics | 187 s, 23 s a conversion | 330 s, 41 s a conversion |
+| array, comparator and driver extracted | 247 s, 31 s a conversion | 392 s, 49 s a conversion |
+
+The extracted comparator and driver cost about a third more CPU time a conversion, and the
+tighter tolerance about three quarters more with the schematics and three fifths more with the
+extraction. The weights bench, which runs only its decisions at the tight tolerance, stays the
+long path.
+
+The parameter run took 37 to 58 s of CPU time in each of the 21 runs of dc_codes, the model
+bench and the weights bench in the CI run of f074460, with its bisection now a whole clock
+period a comparison. Earlier CI runs gave up to 72 s on the same kind of run with the machine
+full, against its budget of one core-minute, so the item stays in `signoff/pending`. Alone at
+tt it took 38 s, of which reading the models and the netlist is 11 to 17 s (design notes,
+'Parameter run cost more than a core-minute').
+
+CI runs the four configurations in two lines, the converter's with eight jobs and the three
+drawn leaves' one after another on one core beside it. In the CI run of f074460, `make test`
+took 37.5 minutes (37 min 33 s) and 157.8 core-minutes of CPU time, as `.ci/run` prints them:
+the spec check 28.7 minutes, most of it the three weights runs, and the faults check 8.7
+minutes at its end. At that CPU time a machine of 2 cores would need about 80 minutes, inside
+CI's 120. A trial CI run of a3b2b04 on the same leaves, whose faults check failed (design notes, 'Parameter
+run read the drawn comparator before it had decided'), took 36.2 minutes.

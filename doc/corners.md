@@ -129,6 +129,19 @@ The tt figure is the row's own, from the CI run of f024804 (2026-12-25).
 | ss_cold | 3.01 | -0.40 | at most 6 mV | yes |
 | ff_hot | 3.14 | -0.33 | at most 6 mV | yes |
 
+Those figures are of the comparator's schematic with a lumped array. With the comparator drawn
+and extracted and both sides of the extracted array on its inputs, `make offset-corners
+OFFSET_JOBS=8` on 2026-12-25 (4.9 minutes, same out folder) gave the figures below, and
+the tt figure is the row's own from the CI run of f074460. The samples are other draws than
+before, because a seed draws each device's mismatch in netlist order (design notes, 'Comparator
+offset samples moved with the array's place in the deck').
+
+| Corner | σ (mV) | Mean (mV) | Bound on σ | Met |
+|---|---|---|---|---|
+| tt | 3.26 | +0.10 | at most 6 mV | yes |
+| ss_cold | 3.32 | +0.19 | at most 6 mV | yes |
+| ff_hot | 3.45 | +0.11 | at most 6 mV | yes |
+
 ## Converter under mismatch
 
 The settled code and the offset must come from one mismatch draw. `signoff sim --samples N`

@@ -78,39 +78,43 @@ The characteristics below were simulated at three corners:
 
 ## Characteristics
 
-Every figure comes from the CI run of commit c0376fe (`.ci/run` on a clean clone with an empty
+Every figure comes from the CI run of commit f074460 (`.ci/run` on a clean clone with an empty
 HOME, 2026-12-25), except where a row names another run. The netlist column says what was
-simulated: the whole converter on transistors with the drawn and extracted DAC array and the
-other blocks' schematics (extracted array), a block's schematic alone (schematic), or the
-behavioural model with the parameters of a transistor run at the same corner and sample
-(model).
+simulated: the whole converter on transistors with the drawn DAC array, comparator and driver
+extracted and the other blocks' schematics (extracted core), the extracted comparator alone with
+the extracted array on its inputs (extracted comparator), or the behavioural model with the
+parameters of a transistor run at the same corner and sample (model).
 
 | Characteristic | Specification | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | resolution | 10 bits | | | | |
 | conversion rate | 1 MS/s, 16 cycles of 16 MHz | | | | |
 | full scale | 2 V peak-to-peak differential | | | | |
-| dc code error, eight mid-code inputs | at most 2 LSB at tt, 3 LSB | extracted array | 0 LSB | 0 LSB | 0 LSB |
-| second code after PD falls against settled | at most 2 LSB | extracted array | 0 LSB | 0 LSB | 0 LSB |
-| first code after PD falls (input at code 900) | discarded | extracted array | 511 | 511 | 0 |
-| analog power at 1 MS/s | at most 40 µW at tt (25 µW stretch) | extracted array | 16.7 µW | 15.3 µW | 19.0 µW |
+| dc code error, eight mid-code inputs | at most 2 LSB at tt, 3 LSB | extracted core | 0 LSB | 0 LSB | 0 LSB |
+| second code after PD falls against settled | at most 2 LSB | extracted core | 0 LSB | 0 LSB | 0 LSB |
+| first code after PD falls (input at code 900) | discarded | extracted core | 255 | 255 | 0 |
+| analog power at 1 MS/s | at most 40 µW at tt (25 µW stretch) | extracted core | 19.9 µW | 17.9 µW | 22.8 µW |
 | controller power at 16 MHz | reported | routed controller, typical Liberty | 78.1 µW | | |
-| power-down current | at most 200 nA | extracted array | 1.27 nA | 0.72 nA | 8.16 nA |
-| comparator offset, sigma of 30 mismatch samples | at most 6 mV | schematic | 3.11 mV | 3.01 mV | 3.14 mV |
-| comparator noise at 85 °C, .noise estimate | at most 0.6 mV | schematic | 0.267 mV | 0.244 mV | 0.282 mV |
-| SNDR at 499.76 kHz, -0.5 dBFS, least of five mismatch samples | at least 56 dB (59 dB stretch) | model | 60.7 dB | 60.9 dB | 60.3 dB |
-| ENOB, least of five samples | | model | 9.78 | 9.83 | 9.72 |
-| INL and DNL by code density, worst of five samples | | model | INL -0.071 to +0.076, DNL -0.040 to +0.062 LSB | INL -0.065 to +0.065, DNL -0.028 to +0.066 LSB | INL -0.078 to +0.077, DNL -0.039 to +0.072 LSB |
-| MSB weights recovered through test mode against the extracted capacitances | within 0.3 LSB | extracted array | 0.010 LSB | 0.083 LSB | 0.009 LSB |
+| power-down current | at most 200 nA | extracted core | 0.87 nA | 0.46 nA | 7.78 nA |
+| comparator offset, sigma of 30 mismatch samples | at most 6 mV | extracted comparator | 3.26 mV | 3.32 mV | 3.45 mV |
+| comparator noise at 85 °C, .noise estimate | at most 0.6 mV | extracted comparator | 0.240 mV | 0.219 mV | 0.254 mV |
+| comparator decision time at 0.5 mV differential | | extracted comparator | 8.59 ns | 12.04 ns | 6.79 ns |
+| SNDR at 499.76 kHz, -0.5 dBFS, least of five mismatch samples | at least 56 dB (59 dB stretch) | model | 60.8 dB | 61.0 dB | 60.5 dB |
+| SNDR at 484.4 kHz, -0.5 dBFS, sine fit on 64 conversions (`make sine`) | | extracted core | 61.2 dB | 61.6 dB | |
+| ENOB, least of five samples | | model | 9.80 | 9.85 | 9.75 |
+| INL and DNL by code density, worst of five samples | | model | INL -0.076 to +0.072, DNL -0.039 to +0.071 LSB | INL -0.079 to +0.073, DNL -0.030 to +0.065 LSB | INL -0.085 to +0.078, DNL -0.035 to +0.061 LSB |
+| MSB weights recovered through test mode against the extracted capacitances | within 0.3 LSB | extracted core | 0.041 LSB | 0.011 LSB | 0.040 LSB |
 | model codes against the transistors', eight dc inputs | within 1 LSB | model | 0 LSB | 0 LSB | 0 LSB |
 | SV model codes against the transistors', eight dc inputs | within 1 LSB (stretch) | SV model | 0 LSB | 0 LSB | 0 LSB |
 | controller's self-checking bench, failed checks | 0 | RTL with the SV model | 0 | | |
 | controller's outputs unknown in the reset test | 0 | RTL | 0 | | |
 | controller routed: violations, setup and hold slack with 5 % derate | 0, at least 0 ns, at least 0 ns | routed controller, slow and fast Liberty | 0, 2.764 ns, 0.159 ns | | |
-| Walden figure of merit P / (2^ENOB fs), analog and controller | | model ENOB, extracted array and flow power | 108 fJ a step | 103 fJ a step | 115 fJ a step |
+| Walden figure of merit P / (2^ENOB fs), analog and controller | | model ENOB, extracted core and flow power | 110 fJ a step | 104 fJ a step | 117 fJ a step |
 
-The comparator offset at ss_cold and ff_hot is from `make offset-corners` (2026-12-25), because
-its row takes the 30 samples at tt only. The controller's power is reported at the typical
+The comparator offset at ss_cold and ff_hot is from `make offset-corners` (2026-12-25, on the
+same drawn comparator), because its row takes the 30 samples at tt only. The sine on
+transistors is from `make sine` (2026-12-25, on the same drawn leaves), and the model gives
+60.6 and 61.6 dB on the same 64 sampling instants. The controller's power is reported at the typical
 Liberty, from the routed netlist's activity over 300 simulated conversions; the figure of merit
 uses it at every corner. The comparator noise is an estimate from `.noise` of the integration
 stage at its mid-integration bias, because ngspice has no periodic noise analysis, and the
@@ -118,15 +122,17 @@ SNDR rests on that estimate. The INL and DNL are the model's, from 2^22 samples 
 (`make linearity`, doc/linearity.md), and include no settling or kickback error beyond what
 the parameter run's steps and offset hold.
 
-The DAC array is drawn and extracted (172.05 µm x 146.06 µm). The other analog blocks are
-schematics with junction areas, and their layout and its parasitics are not in these figures.
+The DAC array (172.05 µm x 146.06 µm), the comparator (22.50 µm x 24.00 µm) and the switch
+driver (17.68 µm x 13.60 µm) are drawn and extracted, capacitance only. The bootstraps, the
+input switches and the top switch are schematics with junction areas, and their layout and its
+parasitics are not in these figures.
 
 ## Figures
 
 ![Spectrum](kaistep_spectrum.png)
 
 Figure 1. The model's spectrum near Nyquist at ff_hot, the corner of least SNDR, in its sample
-of least SNDR (65,536 points, `make linearity` on the parameters of the CI run of c0376fe).
+of least SNDR (65,536 points, `make linearity` on the parameters of the CI run of f074460).
 
 ![INL and DNL](kaistep_inl_dnl.png)
 
@@ -135,16 +141,22 @@ Figure 2. INL and DNL by code density at the same corner and sample.
 ![Codes after PD falls](kaistep_wakeup_codes.png)
 
 Figure 3. Codes of the four conversions after PD falls, from empty bootstrap capacitors, with
-the input at code 900 (wakeup bench of the CI run of c0376fe). The first is discarded.
+the input at code 900 (wakeup bench of the CI run of f074460). The first is discarded.
 
 ![Power](kaistep_power.png)
 
-Figure 4. Analog power at 1 MS/s by supply and reference (dc_codes of the CI run of c0376fe).
+Figure 4. Analog power at 1 MS/s by supply and reference (dc_codes of the CI run of f074460).
 
 ![DAC array](kaistep_dac_layout.png)
 
 Figure 5. The drawn DAC array, P and N units in alternate columns inside a ring of edge units
 (`make layout-png`).
 
+![Comparator](kaistep_comparator_layout.png)
+
+Figure 6. The drawn comparator, mirrored about the input pair's axis, with the clock gate and
+the output latch at the ends of the top row (`make layout-png`).
+
 The plots are drawn by `scripts/plot_datasheet.py` (figures 3 and 4), `scripts/linearity.py`
-(figures 1 and 2) and `layout/plot_dac.py` (figure 5) from the runs named above.
+(figures 1 and 2), `layout/plot_dac.py` (figure 5) and `layout/plot_leaf.py` (figure 6) from
+the runs named above.

@@ -351,7 +351,8 @@ Each failure met while building the converter, with its cause and its fix. Newes
   both alike (clki to latp and latn 0.173 and 0.176 fF). The same deck gives +0.09 mV at ss_cold
   and -0.47 mV at tt on the extraction, against +0.16 and -0.39 mV on the schematic. The input
   pair's own couplings still differ by up to 0.15 fF (intp and intn to VSSA 3.65 and 3.51 fF),
-  which the same hand symmetrising showed to move the offset by less than 0.01 mV.
+  which the same symmetrising of the extracted netlist showed to move the offset by less than
+  0.01 mV.
 
 ## Noise deck's held copy stopped on the extracted comparator
 
