@@ -387,3 +387,34 @@ Each failure met while building the converter, with its cause and its fix. Newes
 - Fix: the bisection's comparisons take a whole clock period, 31.25 ns of reset and 31.25 ns of
   evaluation as in a conversion. The fault's five samples at ss_cold then all gave 31.2 dB, and
   the parameter runs took 43 to 51 s of CPU time with five side by side.
+
+## Kit-drawn transistors of different widths could not share a contact
+
+- Seen: with the driver's transistors drawn by the kit's device procedures in place of plain
+  paint, two columns of the logic row failed licon.2 in both DRC decks.
+- Cause: the kit draws each diffusion contact array to its own device's width, so two devices
+  of different W sharing one source or drain column laid two cut arrays that did not line up.
+- Fix: transistors of different W never share a contact. The two columns are split, with a
+  diffusion break between them, which widened the driver from 16.28 to 17.68 µm. DRC, LVS and
+  the driver's own settling row (9.2, 20.0 and 12.7 ns) gave the figures of the plain-paint
+  drawing.
+
+## Sine bench's first cut changed a normal conversion's tolerance
+
+- Seen: a regression run of the stepped converter against the previous commit, one conversion
+  at 0.3 V at tt with `decision_reltol=1e-4`, gave code 665 against 664.
+- Cause: the first cut applied the decision cycles of `Converter.decide` to `convert` as well,
+  so a caller that set a decision tolerance for its test-mode searches also changed its normal
+  conversions. No committed caller did both, but the behaviour had moved.
+- Fix: `convert` takes its own `comparison_cycles`, empty unless given, and the sine bench names
+  cycles 5 to 14. The same regression run then gave identical codes, decisions and time points.
+
+## Driver copies mirrored against the left edge fail capm.11
+
+- Seen: Magic's full rules on three driver copies, two side by side the same way round and one
+  mirrored against the right edge, found nothing. A copy mirrored against the left edge failed
+  capm.11 (MIM capacitor to unrelated met3 under 1.34 µm).
+- Cause: the bootstrap capacitor's capm sits 0.44 µm from the cell's left edge.
+- Fix: none in the cell yet. The level that places the twenty drivers (the macro) must abut them
+  the same way round or mirrored on their right edges, or the capacitor must move away from the
+  left edge first.
