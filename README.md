@@ -384,4 +384,6 @@ took 37.5 minutes (37 min 33 s) and 157.8 core-minutes of CPU time, as `.ci/run`
 the spec check 28.7 minutes, most of it the three weights runs, and the faults check 8.7
 minutes at its end. At that CPU time a machine of 2 cores would need about 80 minutes, inside
 CI's 120. A trial CI run of a3b2b04 on the same leaves, whose faults check failed (design notes, 'Parameter
-run read the drawn comparator before it had decided'), took 36.2 minutes.
+run read the drawn comparator before it had decided'), took 36.2 minutes. The CI run of fef469d
+(documents and `make` only after f074460) gave the same figure for every row in 32 min 27 s and
+138.8 core-minutes.
