@@ -252,7 +252,8 @@ The project's own rows, from the same CI run:
 The comparator's decision-time bound is half the 31.25 ns evaluation phase, which leaves room
 for the controller's setup and for inputs far below 0.5 mV. The schematic took 6.0, 8.5 and 4.9
 ns, and the extraction's wiring slows it by about 40 % (its integration time at 85 °C grows
-from 4.0 to 5.3 ns at tt in comparator_noise). The
+from 4.0 ns on the schematic to 5.3 ns at tt in comparator_noise, `signoff sim --schematic` and
+the CI run of f074460). The
 driver's bound leaves 6 ns of the 31.25 ns high phase for the controller's clock-to-output delay
 and margin, and the extracted driver settles as its schematic did (19.3 and 21.3 ns at ss_cold).
 
