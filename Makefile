@@ -6,7 +6,6 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := kaistep_dac kaistep_bootstrap kaistep_input_switch kaistep_driver kaistep_top_switch kaistep_comparator
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/kaistep.toml
-DAC_CONFIG := signoff/kaistep_dac.toml
 
 .PHONY: all deps netlists rtl extract convert test pytest signoff sim sine yield yield-mc driver-settling generated-check
 all: convert
@@ -59,9 +58,9 @@ pytest: deps netlists rtl generated-check
 	$(PYTHON) -m pytest -q tests
 
 # The converter's configuration takes the machine, and the drawn leaves' own configurations run one
-# after another on one more core beside it. The comparator's bench loads it with the array's
-# extraction, so the array is extracted first.
-LEAF_CONFIGS := $(DAC_CONFIG) signoff/kaistep_comparator.toml signoff/kaistep_driver.toml
+# after another on one more core beside it. The comparator's and the top switch's benches load them
+# with the array's extraction, so the array is extracted first.
+LEAF_CONFIGS := $(patsubst %,signoff/%.toml,$(DRAWN))
 signoff: deps netlists rtl layout extract
 	@mkdir -p build
 	( status=0; for config in $(LEAF_CONFIGS); do \

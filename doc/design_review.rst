@@ -5,9 +5,11 @@ The plan was reviewed twice before design work, by reading and hand calculation 
 first review found findings 1 to 13, the second found R1 and R2. Findings 14 to 21 came from a
 review after the whole converter had landed, from its netlists, one ss_cold waveform and short
 trial runs. Findings 22 to 26 came from a review of the plan for the work after the specification
-(drawn leaves, noise-shaping mode, macro), by reading and hand calculation. They belong to the
-noise-shaping mode and the controller's power, which are not built yet, so each names the run
-that will cover it and stands open until then. Each row names the test or run that covers it.
+(drawn leaves, noise-shaping mode, macro), and findings 27 to 31 from a review of the plan for
+the controller's power, the drawn analog level and the macro, in which the reviewer also
+synthesised the controller and probed it alone in ngspice. Findings 22 to 31 belong to parts that
+are not built yet, so each names the run that will cover it and stands open until then. Each row
+names the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -226,3 +228,44 @@ that will cover it and stands open until then. Each row names the test or run th
      - Gate the 38 flops that load once or twice a conversion, measure, then set the
        controller's own row from the gated figure. Not built yet (macro and controller power).
      - Open: the flow bench's power on the gated netlist.
+   * - 27
+     - The clock-gate table lost loads that the controller makes: UP and DN cleared on the edge
+       into cycle 15, DEC cleared on the edge into cycle 0 after a test conversion, and CHGEN set
+       on the first edge after hold falls. Conversion 2 of dc_codes would see about +95 LSB
+       instead of -411.5 LSB, and the bootstraps would never charge.
+     - high
+     - Each gate's enable is the RTL's own load condition for the registers behind it, and a
+       lockstep bench compares the gated and the ungated controller after every edge, CHGEN
+       included. Not built yet (controller power).
+     - Open: the lockstep bench, the logic bench and wakeup at three corners.
+   * - 28
+     - The gated power estimate left out the clock tree's share of each free-running flop and
+       the closed gates' own energy, so eight free-running flops and the logic already reach
+       the first estimate's upper bound.
+     - medium
+     - Three or four gates, decision registers taking CMP directly behind their gate, an
+       estimate of 30 to 50 µW, and the controller's own row set from the measured figure. Not
+       built yet (controller power).
+     - Open: the flow bench's power on the gated netlist.
+   * - 29
+     - The macro's own row with the controller as extracted transistors cannot run in CI: about
+       2,950 transistors, over 40 s of CPU time a clock period at ``reltol=1e-4``.
+     - high
+     - The macro's row is its whole power-down current from a short transient with CLK
+       stopped, one conversion with the controller as transistors is a recorded make target, and
+       the converter rows keep the controller in d_cosim. Not built yet (macro).
+     - Open: the macro's row at three corners and the make target's record.
+   * - 30
+     - A timing model written from the routed controller carries the controller's ports and
+       internal lines, not the macro's pins, so a chip flow cannot bind it to the macro's LEF.
+     - medium
+     - The model is written from a gate-level wrapper whose ports are exactly the macro's
+       digital pins, and a test holds its pin list to the LEF's. Not built yet (macro).
+     - Open: that test.
+   * - 31
+     - The N driver row mirrored about the array's axis misses the N bottom-plate buses by
+       1.6 µm, because the two sets of buses are not mirror images.
+     - low
+     - The N row reflects the cells only, each N tap is drawn to its own bus, and every tap
+       rises under a column. Not built yet (drawn analog level).
+     - Open: LVS of the drawn analog level's own configuration.

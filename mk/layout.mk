@@ -2,15 +2,16 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := kaistep_dac kaistep_comparator kaistep_driver
+DRAWN := kaistep_dac kaistep_comparator kaistep_driver kaistep_bootstrap kaistep_top_switch kaistep_input_switch
 
 .PHONY: layout layout-png
 layout: $(DRAWN:%=build/gds/%.gds)
-layout-png: doc/kaistep_dac_layout.png doc/kaistep_comparator_layout.png
+LEAF_PNGS := $(filter-out kaistep_dac,$(DRAWN))
+layout-png: doc/kaistep_dac_layout.png $(LEAF_PNGS:%=doc/%_layout.png)
 
 # Magic returns 0 after a Tcl error in its script, so the GDS is removed first and must exist
 # after. Each script ends by printing one line that starts with its cell's name.
-build/gds/%.gds: layout/%.tcl layout/paint.tcl
+build/gds/%.gds: layout/%.tcl layout/paint.tcl layout/matrix.tcl
 	@mkdir -p build/gds
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
@@ -20,5 +21,5 @@ build/gds/%.gds: layout/%.tcl layout/paint.tcl
 doc/kaistep_dac_layout.png: layout/plot_dac.py build/gds/kaistep_dac.gds
 	$(PYTHON_EXE) layout/plot_dac.py build/gds/kaistep_dac.gds $@
 
-doc/kaistep_comparator_layout.png: layout/plot_leaf.py layout/plot_dac.py build/gds/kaistep_comparator.gds
-	$(PYTHON_EXE) layout/plot_leaf.py build/gds/kaistep_comparator.gds $@
+doc/%_layout.png: layout/plot_leaf.py layout/plot_dac.py build/gds/%.gds
+	$(PYTHON_EXE) layout/plot_leaf.py build/gds/$*.gds $@

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {One size for all ten groups. The 1 kohm pin resistor into 4.73 pF (4.7 ns) dominates,
-and W = 4 um gives about 400 ohm at ss_cold with VIN = 1.3 V, adding 1 ns on the
-group of 256. Sampling is on the bottom plates after the top switch opens,
+T {One size for all ten groups. The 1 kohm pin resistor into the 7.0 pF side (7 ns at ss_cold)
+dominates. W = 4 um gives at most 616 ohm at ss_cold with VIN = 1.3 V and the gate 1.2 V above it,
+adding under 2.2 ns on the group of 256. Sampling is on the bottom plates after the top switch opens,
 so this switch's charge injection does not reach the sampled charge.} -100 -260 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 -100 0 0 {name=p1 lab=VIN}
 C {devices/iopin.sym} -300 -70 0 0 {name=p2 lab=BOT}
@@ -17,7 +17,3 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=BOT}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSSA}
-T {wire load: share of the gate run} 160 40 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 0 0 0 {name=CW1 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 200 -30 0 0 {name=l5 sig_type=std_logic lab=GATE}
-C {devices/lab_pin.sym} 200 30 0 0 {name=l6 sig_type=std_logic lab=VSSA}

@@ -128,17 +128,6 @@ C {devices/lab_pin.sym} 420 620 0 0 {name=l79 sig_type=std_logic lab=pull_mid}
 C {devices/lab_pin.sym} 380 650 0 0 {name=l80 sig_type=std_logic lab=topsw_off}
 C {devices/lab_pin.sym} 420 680 0 0 {name=l81 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 420 650 0 0 {name=l82 sig_type=std_logic lab=VSSA}
-T {WIRE LOADS} 700 500 0 0 0.4 0.4 {}
-C {devices/capa.sym} 700 650 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 700 620 0 0 {name=l83 sig_type=std_logic lab=cap_top}
-C {devices/lab_pin.sym} 700 680 0 0 {name=l84 sig_type=std_logic lab=VSSA}
-T {MIM bottom plate to substrate} 800 700 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 650 0 0 {name=CW2 m=1 value=6f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 900 620 0 0 {name=l85 sig_type=std_logic lab=cap_bot}
-C {devices/lab_pin.sym} 900 680 0 0 {name=l86 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 1100 650 0 0 {name=CW3 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1100 620 0 0 {name=l87 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 1100 680 0 0 {name=l88 sig_type=std_logic lab=VSSA}
 T {TOP-PLATE SWITCHES} 0 800 0 0 0.4 0.4 {}
 T {Equal devices on TOPP and TOPN inject equal charge, and the shorting switch
 splits its charge between them. 2 um gives about 700 ohm at ss_cold, a 3.5 ns

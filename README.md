@@ -41,10 +41,10 @@ flow. `doc/datasheet.md` is the macro's datasheet.
 | Block | Source | Contents |
 |---|---|---|
 | kaistep_dac | `xschem/kaistep_dac.sch`, typed out by `scripts/gen_dac.py`; drawn by `layout/kaistep_dac.tcl` | 512 units of 2.21 µm x 2.21 µm a side as separate instances, groups of 256 to 1 and one dummy unit |
-| kaistep_bootstrap | `xschem/kaistep_bootstrap.sch` | constant-Vgs bootstrap, one a side, driving that side's input switches |
-| kaistep_input_switch | `xschem/kaistep_input_switch.sch` | bootstrapped NMOS switch from the input to one group, the same W = 4 µm in every group (20 instances) |
+| kaistep_bootstrap | `xschem/kaistep_bootstrap.sch`; drawn by `layout/kaistep_bootstrap.tcl` | constant-Vgs bootstrap, one a side, driving that side's input switches |
+| kaistep_input_switch | `xschem/kaistep_input_switch.sch`; drawn by `layout/kaistep_input_switch.tcl` | bootstrapped NMOS switch from the input to one group, the same W = 4 µm in every group (20 instances) |
 | kaistep_driver | `xschem/kaistep_driver.sch`; drawn by `layout/kaistep_driver.tcl` | tri-level bottom-plate driver with break-before-make and an NMOS VCM switch bootstrapped to VCM + VDDA; one cell for all twenty instances |
-| kaistep_top_switch | `xschem/kaistep_top_switch.sch` | top plates to VCM and P-to-N short, bootstrapped NMOS |
+| kaistep_top_switch | `xschem/kaistep_top_switch.sch`; drawn by `layout/kaistep_top_switch.tcl` | top plates to VCM and P-to-N short, bootstrapped NMOS |
 | kaistep_comparator | `xschem/kaistep_comparator.sch`; drawn by `layout/kaistep_comparator.tcl` | clock gate, StrongARM with an NMOS LVT input pair, SR output latch |
 | kaistep_analog | `spice/kaistep_analog.spice` | the analog level above the leaves: every analog instance, with every controller line a port, the dummy drivers' lines and both top plates included |
 | kaistep_core | `spice/kaistep_core.spice` | kaistep_analog and the controller's d_cosim instance (`spice/kaistep_ctrl.spice`), the dummy drivers' lines tied low |

@@ -418,3 +418,56 @@ Each failure met while building the converter, with its cause and its fix. Newes
 - Fix: none in the cell yet. The level that places the twenty drivers (the macro) must abut them
   the same way round or mirrored on their right edges, or the capacitor must move away from the
   left edge first.
+
+## Bootstrap's first drawing shorted cap_bot and pass_gate to VSSA
+
+- Seen: LVS of the first drawn bootstrap joined cap_bot and pass_gate to VSSA, while the same
+  gate matrix had drawn the driver correctly.
+- Cause: the matrix placed each transistor at half its width from the row's edge, and Tcl's
+  `/` divides integers when the width is written as 1 or 3. M5 (W = 1) was placed 0.5 µm low,
+  onto the VSSA tap, and M3 (W = 3) 0.5 µm off its row. Every width in the driver is written
+  with a decimal point, so the driver was never hit.
+- Fix: the shared matrix (`layout/matrix.tcl`) divides by 2.0. The driver's GDS is unchanged by
+  it (XOR of both drawings empty on every layer).
+
+## Bootstrap's shared gates left poly notches and crowded mcon
+
+- Seen: Magic's full rules found poly.2 where a gate shared by the NMOS and PMOS rows changed
+  from 0.15 to 0.25 µm, and mcon.2 and ct.2 between a gate contact and the next contact column
+  of the same net, 0.34 µm apart on one track.
+- Cause: the matrix joined the two lengths in the channel's middle, which in the bootstrap's
+  five-level channel lies beside a contact pad, and it put an mcon on every member of a net.
+- Fix: the matrix takes `joint pad` to change the length at the gate's own contact, and members
+  of a net closer than mcon.2 allows share one mcon through an li bridge. The driver and the top
+  switch keep the middle joint, and neither drawing changed.
+
+## Top switch's capacitor lost its top plate
+
+- Seen: LVS of the first drawn top switch split cap_top from the MIM's top plate. Magic's log
+  held only '1 problems occurred' from GDS output, and the script had still written the GDS.
+- Cause: the via3 at the top-plate landing was painted at its 0.2 µm cut size, and Magic's
+  via3 must be painted with its enclosure (0.32 µm), as the driver paints it. Magic wrote no
+  cut there.
+- Fix: the via3 is painted 0.32 µm square. LVS matches.
+
+## Top-switch bench quantised its residual at 0.1 µV
+
+- Seen: the residual differential top-plate offset came out in steps of 0.1 µV, and a second run
+  of the same deck under `ngspice -b` failed its param measures with 'insertnumber: fails'.
+- Cause: measures in a control block keep seven digits, so two plate voltages near 0.8 V taken
+  apart and subtracted lose everything below 0.1 µV. A control block that runs the analysis
+  beside a `.tran` card also runs it twice, and a `save` there dropped the vectors that `par()`
+  builds.
+- Fix: the deck measures a `let` vector of the difference itself, in the control block, with no
+  `save`. The bootstrap's deck keeps only `set num_threads=1` in its control block for the same
+  reason. At tt a tolerance of 1e-6 or a 0.05 ns step moved the residual by under 1 %, and
+  1e-4 by 7 %, so the deck runs at 1e-5.
+
+## Input switches mirrored about their bottom edge had taps too close
+
+- Seen: Magic's full rules on copies of the input switch mirrored about the bottom edge, so that
+  they share the VSSA rail, found diff/tap.3 with the two taps 0.26 µm apart.
+- Cause: the tap's diffusion ran to 0.13 µm from the cell's bottom edge.
+- Fix: the tap keeps 0.135 µm from the bottom edge. Copies side by side and mirrored about the
+  bottom edge pass. Mirrored about the top edge the BOT straps would short, so the level above
+  must not place them so.
