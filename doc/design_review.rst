@@ -9,7 +9,8 @@ trial runs. Findings 22 to 26 came from a review of the plan for the work after 
 the controller's power, the drawn analog level and the macro, in which the reviewer also
 synthesised the controller and probed it alone in ngspice. Findings 22 to 31 belong to parts that
 are not built yet, so each names the run that will cover it and stands open until then. Each row
-names the test or run that covers it.
+names the test or run that covers it. Since every analog leaf was drawn, each converter run
+named here simulates the whole analog core extracted (the extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -89,7 +90,10 @@ names the test or run that covers it.
      - Every switch that passes VCM (drivers, dummy, top switches) is an NMOS bootstrapped to
        VCM + VDDA and sized for its group.
      - ``dc_codes`` and ``wakeup`` at ss_cold; ``driver_settling`` at every corner, with the own
-       rows ``driver_msb_settling_up`` and ``_down``; ``make driver-settling`` at ss_cold.
+       rows ``driver_msb_settling_up`` and ``_down``; ``make driver-settling`` at ss_cold. The
+       drawn input bootstrap's own row ``bootstrap_gate_drive`` (at least 1.2 V of boosted drive
+       at the end of tracking) and the input switch's ``input_switch_on_resistance`` (at most
+       1 kohm at that drive), each on its extraction at every corner.
    * - 11
      - Shorting the bootstrap capacitors in power-down joins VDDA to VSSA.
      - high

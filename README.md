@@ -8,9 +8,9 @@ StrongARM comparator with an SR output latch decides, and a SystemVerilog contro
 16-cycle conversion, power-down and a test mode that forces a code and reports each decision, so
 that a production tester can recover the four MSB weights.
 
-Every analog block is built in transistors. The DAC's unit array, the comparator and the switch
-driver are drawn and extracted, so every converter bench simulates those three extracted with the
-schematics of the bootstraps, the input switches and the top switch. A
+Every analog block is built in transistors, and every one of the six analog leaves is drawn and
+extracted, so every converter bench simulates the whole analog core extracted (the extracted
+core). A
 behavioural model in Python and in real-number SystemVerilog takes its weights, offset and noise
 from transistor runs at each corner and mismatch sample, and gives the SNDR near Nyquist. The
 controller has its own self-checking bench and reset test and goes through the stock OpenROAD
@@ -80,43 +80,56 @@ ratio error of any group against its nominal weight (each side, and the pair as 
 switches it) on the extracted array at each corner. Its planted fault wires one unit of the
 group of 64 to the dummy's net and must fail LVS.
 
-## Comparator and driver layout
+## Leaf layouts
 
 ![Comparator](doc/kaistep_comparator_layout.png)
 
-`layout/kaistep_comparator.tcl` and `layout/kaistep_driver.tcl` draw the two leaves whose
-parasitics matter most (`make layout`, and `make layout-png` for the comparator's picture above
-through `layout/plot_leaf.py`). Every transistor and MIM capacitor is a cell of the kit's own
-Magic device procedures (`magic::gencell_makecell` on `sky130::sky130_fd_pr__*`), placed at its
-centre. Wires, gate and via contacts, taps, wells and labels are plain paint. Both scripts label
-every internal net with its schematic name, so benches probe the extraction as they probe the
-schematic.
+Each of the five leaves besides the array is drawn by one short script, `layout/NAME.tcl`
+(`make layout`, and `make layout-png` for the pictures in `doc/` through `layout/plot_leaf.py`).
+Every transistor and MIM capacitor is a cell of the kit's own Magic device procedures
+(`magic::gencell_makecell` on `sky130::sky130_fd_pr__*`), placed at its centre. Wires, gate and
+via contacts, taps, wells and labels are plain paint. The driver, the bootstrap and the top
+switch lay their logic out as one gate matrix, two rows on shared columns with a channel of met1
+tracks between them (`layout/matrix.tcl`). Every script labels each internal net with its
+schematic name, so benches probe and set the extraction as they do the schematic. One cell
+serves every instance.
 
-The comparator (22.50 µm x 24.00 µm) is mirrored about the input pair's axis, the P half on the
-left. The pair is drawn as four fingers of 5 µm, A B B A in common centroid, each in a diffusion of
-its own, with a dummy finger on VSSA at each end that LVS drops. The latch, reset and set devices
-are mirrored about the same axis, the integration capacitors sit side by side over the pair with
-mirrored top-plate straps, and the clock lines stay at the far edges of the cell. An area of
-8.2 µm x 6.4 µm on the axis above the pair is left empty for a second input pair. A first drawing
-coupled clki 0.07 fF more to latp than to latn where the latch nets cross, which alone moved the
-offset on nominal devices from +0.16 mV to +0.82 mV at ss_cold (design notes, 'Drawn comparator
-decided half a millivolt the wrong way'). The redrawn crossing gives +0.09 mV there and -0.47 mV
-at tt, against the schematic's -0.39 mV (the offset deck on nominal devices, run outside signoff on the
-extraction, 2026-12-25).
+| Leaf | Size | Matching and care |
+|---|---|---|
+| kaistep_comparator | 22.50 µm x 24.00 µm | mirrored about the input pair's axis; pair as four 5 µm fingers A B B A with a dummy finger at each end; latch, reset and set devices mirrored; clock lines at the far edges; 8.2 µm x 6.4 µm left empty above the pair for a second pair |
+| kaistep_driver | 17.68 µm x 13.60 µm | logic in one double row, output switches along the top edge where BOT leaves on a short met2 strap; VREFP, VREFM and VCM edge to edge on met3 |
+| kaistep_bootstrap | 23.86 µm x 36.15 µm | the 22 µm x 22 µm capacitor over the full width, the 20 transistors in one strip below; GATE on one 3.2 µm met1 track from M6 to M2 with no other net beside it, under a met3 screen on VSSA, and leaving beside VIN at the bottom edge |
+| kaistep_top_switch | 14.40 µm x 18.26 µm | MSP and MSN mirror images about one axis with MSH on it, on one diffusion VCM, MSP, TOPP, MSH, TOPN, MSN, VCM; the gate reaches them by mirror-image routes and TOPP and TOPN leave on mirrored pins, 4 to 15 µm from every clocked net |
+| kaistep_input_switch | 1.50 µm x 3.60 µm | two 2 µm fingers at the kit's minimum diffusion, BOT on the shared inner strip (0.58 µm² of junction) and VIN on the outer two; gate contacted once above the diffusion; VSSA tap in the cell |
 
-The driver (17.68 µm x 13.60 µm) has its logic in one double row along the bottom and its output
-switches along the top edge, where BOT leaves on a short met2 strap. Three n-wells hold the logic
-(VDDA), the VREFP switch (VREFP) and the VCM bootstrap's PMOS (cap_top). VREFP, VREFM and VCM run
-edge to edge on met3 over the switches. Copies abut side by side the same way round and mirrored
-against the right edge; mirrored against the left edge the bootstrap capacitor comes within
-capm.11 of the neighbour's met3.
+The comparator's first drawing coupled clki 0.07 fF more to latp than to latn where the latch
+nets cross, which alone moved the offset on nominal devices from +0.16 mV to +0.82 mV at ss_cold
+(design notes, 'Drawn comparator decided half a millivolt the wrong way'). The redrawn crossing
+gives +0.09 mV there and -0.47 mV at tt, against the schematic's -0.39 mV (the offset deck on
+nominal devices, run outside signoff on the extraction, 2026-12-25). The top switch's TOPP and
+TOPN extract alike to the last digit (0.217 fF each to VCM, 0.054 fF to its gate, no coupling to
+TOPSW or its buffers).
 
-Each leaf has its own configuration of kind analog (`signoff/kaistep_comparator.toml`,
-`signoff/kaistep_driver.toml`): DRC in Magic's full rules and the kit's KLayout deck, LVS, the
-extraction, and one own row on the leaf alone at tt, ss_cold and ff_hot. The comparator's row is
-its decision time at 0.5 mV differential each way, from CLK falling to OUTP or OUTN at half
-supply, with both sides of the extracted array on its inputs. The driver's row is the settling of
-a group of 256 kit units to 0.25 LSB, up and down, from empty bootstraps.
+Copies abut as the analog level will place them. Drivers abut side by side the same way round or
+mirrored against the right edge; mirrored against the left edge the bootstrap capacitor comes
+within capm.11 of the neighbour's met3. Input switches abut side by side, joining VSSA, VIN and
+GATE, or mirrored about their bottom edge (shared VSSA), in Magic's full rules; mirrored about
+their top edge their BOT straps would short.
+
+Each leaf has its own configuration of kind analog (`signoff/NAME.toml`): DRC in Magic's full
+rules and the kit's KLayout deck, LVS, the extraction, and one own row on the leaf alone at tt,
+ss_cold and ff_hot:
+
+| Leaf | Own row | Bench |
+|---|---|---|
+| kaistep_comparator | decision time at 0.5 mV differential each way, CLK falling to OUTP or OUTN at half supply | `benches/comparator_decision.sp`, both sides of the extracted array on the inputs |
+| kaistep_driver | settling of a group of 256 kit units to 0.25 LSB, up and down, from empty bootstraps | `benches/driver_settling.sp` |
+| kaistep_bootstrap | least V(GATE) - V(VIN) at the end of tracking, the input at VREFM, VCM and VREFP | `benches/bootstrap_drive.sp`, from an empty capacitor, the side's ten switch transistors and their groups of kit units on GATE |
+| kaistep_top_switch | differential top-plate step as TOPSW falls, bottom plates at +0.5 V and -0.5 V differential | `benches/top_switch_residual.sp`, both sides of the extracted array on the plates, at `reltol=1e-5` |
+| kaistep_input_switch | largest on-resistance for VIN from VREFM to VREFP, gate 1.2 V above VIN | `benches/input_switch_resistance.sp` |
+
+The bootstrap's bound is the drive at which the input switch's row is taken, so the two rows
+together bound the switch's resistance in the converter.
 
 ## Model
 
@@ -300,7 +313,7 @@ On a fresh machine:
 
 ```
 make         # installs the Python packages, builds the netlists and the controller, and runs one conversion at typical
-make test    # what CI runs: pytest, then signoff run of signoff/kaistep.toml and signoff/kaistep_dac.toml, side by side
+make test    # what CI runs: pytest, then signoff run of signoff/kaistep.toml beside the six drawn leaves' configurations
 ```
 
 While designing, `make sim BENCH=dc_codes CORNER=ss_cold` runs one bench at one corner.
@@ -308,7 +321,7 @@ These targets are not run by CI:
 
 | Target | Runs |
 |---|---|
-| `make layout`, `make layout-png`, `make extract` | the drawn leaves' GDS, the pictures of the array and the comparator, and the leaves' extractions (`build/extracted/NAME.spice`) |
+| `make layout`, `make layout-png`, `make extract` | the drawn leaves' GDS, their pictures in `doc/`, and their extractions (`build/extracted/NAME.spice`) |
 | `make yield`, `make yield-mc` | the unit's sizing by the yield equation, and the Monte Carlo of the array (`doc/yield.md`) |
 | `make driver-settling` | each driver group's settling at ss_cold |
 | `make offset-corners` | the comparator offset's 30 samples at ss_cold and ff_hot |

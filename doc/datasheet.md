@@ -80,8 +80,8 @@ The characteristics below were simulated at three corners:
 
 Every figure comes from the CI run of commit f074460 (`.ci/run` on a clean clone with an empty
 HOME, 2026-12-25), except where a row names another run. The netlist column says what was
-simulated: the whole converter on transistors with the drawn DAC array, comparator and driver
-extracted and the other blocks' schematics (extracted core), the extracted comparator alone with
+simulated: the whole converter on transistors with every analog leaf drawn and extracted
+(extracted core), the extracted comparator alone with
 the extracted array on its inputs (extracted comparator), or the behavioural model with the
 parameters of a transistor run at the same corner and sample (model).
 
@@ -122,9 +122,10 @@ SNDR rests on that estimate. The INL and DNL are the model's, from 2^22 samples 
 (`make linearity`, doc/linearity.md), and include no settling or kickback error beyond what
 the parameter run's steps and offset hold.
 
-The DAC array (172.05 µm x 146.06 µm), the comparator (22.50 µm x 24.00 µm) and the switch
-driver (17.68 µm x 13.60 µm) are drawn and extracted, capacitance only. The bootstraps, the
-input switches and the top switch are schematics with junction areas, and their layout and its
+Every analog leaf is drawn and extracted, capacitance only: the DAC array (172.05 µm x
+146.06 µm), the comparator (22.50 µm x 24.00 µm), the switch driver (17.68 µm x 13.60 µm), the
+input bootstrap (23.86 µm x 36.15 µm), the top switch (14.40 µm x 18.26 µm) and the input switch
+(1.50 µm x 3.60 µm). The wiring between the leaves (the analog level) is not drawn yet, so its
 parasitics are not in these figures.
 
 ## Figures
@@ -157,6 +158,8 @@ Figure 5. The drawn DAC array, P and N units in alternate columns inside a ring 
 Figure 6. The drawn comparator, mirrored about the input pair's axis, with the clock gate and
 the output latch at the ends of the top row (`make layout-png`).
 
+The other drawn leaves' pictures are in `doc/` beside this file (kaistep_driver_layout.png,
+kaistep_bootstrap_layout.png, kaistep_top_switch_layout.png, kaistep_input_switch_layout.png).
 The plots are drawn by `scripts/plot_datasheet.py` (figures 3 and 4), `scripts/linearity.py`
-(figures 1 and 2), `layout/plot_dac.py` (figure 5) and `layout/plot_leaf.py` (figure 6) from
-the runs named above.
+(figures 1 and 2), `layout/plot_dac.py` (figure 5) and `layout/plot_leaf.py` (figure 6 and the
+other leaves) from the runs named above.
