@@ -192,60 +192,61 @@ routed netlist simulated over 300 conversions (`flow/activity_tb.sv`).
 
 ## Results
 
-Every converter figure below simulates the whole converter on transistors with the DAC array,
-the comparator and the switch driver drawn and extracted (`signoff extract` of their GDS,
-capacitance only), and with the schematics of the bootstraps, the input switches and the top
-switch, which are not drawn yet. The netlist column calls this "array, comparator, driver
-extracted". The comparator rows run the extracted comparator alone with both sides of the
-extracted array on its inputs, the leaves' own rows run their extraction alone, and the model's
-figures come from the model with the parameters of a transistor run of that kind at the same
-corner and sample. The rows' figures come from the CI run of commit f074460 (`.ci/run` on a
-clean clone under /work with an empty HOME, 2026-12-25), which ended SIGNOFF PASS for
-`signoff/kaistep.toml`, `signoff/kaistep_dac.toml`, `signoff/kaistep_comparator.toml` and
-`signoff/kaistep_driver.toml`, with all four planted faults caught. Analog power and comparator
-offset at ss_cold and ff_hot, which their rows take at tt only, come from the same run's
-dc_codes and from `make offset-corners` (2026-12-25, on the same leaves). Power is the sum over
-VDDA, VREFP, VREFM and VCM of voltage times average current. `doc/datasheet.md` gives the same
-figures with their conditions.
+Every converter figure below simulates the whole converter on transistors with every analog leaf
+drawn and extracted (`signoff extract` of their GDS, capacitance only): the array, the comparator,
+the driver, the bootstraps, the input switches and the top switch. The netlist column calls this
+"extracted core". The wiring of the level above the leaves (kaistep_analog) is not drawn yet, so
+its parasitics are in no figure. The comparator rows run the extracted comparator alone with both
+sides of the extracted array on its inputs, the leaves' own rows run their extraction alone, and
+the model's figures come from the model with the parameters of a transistor run of that kind at
+the same corner and sample. The rows' figures come from the CI run of commit c3912c6 (`.ci/run`
+on a clean clone under /work with an empty HOME, 2026-12-26), which ended SIGNOFF PASS for
+`signoff/kaistep.toml` and for the six drawn leaves' configurations (`signoff/kaistep_dac.toml`,
+`_comparator`, `_driver`, `_bootstrap`, `_top_switch` and `_input_switch`), with all four planted
+faults caught. Analog power and comparator offset at ss_cold and ff_hot, which their rows take at
+tt only, come from the same run's dc_codes and from `make offset-corners` (2026-12-25, on the same
+drawn comparator and its bench, which no change since has touched). Power is the sum over VDDA,
+VREFP, VREFM and VCM of voltage times average current. `doc/datasheet.md` gives the same figures
+with their conditions.
 
 | Row of the specification | Limit | Netlist | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| dc_code_error_tt, eight dc conversions | 2 LSB at tt | array, comparator, driver extracted | 0 LSB | | | met |
-| dc_code_error, eight dc conversions | 3 LSB | array, comparator, driver extracted | 0 LSB | 0 LSB | 0 LSB | met |
-| wakeup_error, second code after PD falls | 2 LSB | array, comparator, driver extracted | 0 LSB | 0 LSB | 0 LSB | met |
-| analog_power at 1 MS/s | 40 µW at tt (25 µW stretch) | array, comparator, driver extracted | 19.9 µW | 17.9 µW | 22.8 µW | met |
-| powerdown_current | 200 nA | array, comparator, driver extracted | 0.87 nA | 0.46 nA | 7.78 nA | met |
+| dc_code_error_tt, eight dc conversions | 2 LSB at tt | extracted core | 0 LSB | | | met |
+| dc_code_error, eight dc conversions | 3 LSB | extracted core | 0 LSB | 0 LSB | 0 LSB | met |
+| wakeup_error, second code after PD falls | 2 LSB | extracted core | 0 LSB | 0 LSB | 0 LSB | met |
+| analog_power at 1 MS/s | 40 µW at tt (25 µW stretch) | extracted core | 19.97 µW | 17.89 µW | 22.83 µW | met |
+| powerdown_current | 200 nA | extracted core | 0.86 nA | 0.50 nA | 7.76 nA | met |
 | comparator_offset_sigma, 30 fixed seeds | 6 mV | comparator extracted, extracted array on its inputs | 3.26 mV | 3.32 mV | 3.45 mV | met |
 | comparator_noise at 85 °C, .noise estimate | 0.6 mV | comparator extracted, extracted array on its inputs | 0.240 mV | 0.219 mV | 0.254 mV | met |
-| sndr_model near Nyquist, least of five samples | 56 dB (59 dB stretch) | model | 60.8 dB | 61.0 dB | 60.5 dB | met |
-| msb_weight_error through test mode | 0.3 LSB | array, comparator, driver extracted | 0.041 LSB | 0.011 LSB | 0.040 LSB | met |
-| model_agreement, eight dc conversions | 1 LSB | model against array, comparator, driver extracted | 0 LSB | 0 LSB | 0 LSB | met |
-| sv_model_agreement (stretch) | 1 LSB | SV model against array, comparator, driver extracted | 0 LSB | 0 LSB | 0 LSB | met |
+| sndr_model near Nyquist, least of five samples | 56 dB (59 dB stretch) | model | 60.80 dB | 61.00 dB | 60.47 dB | met |
+| msb_weight_error through test mode | 0.3 LSB | extracted core | 0.041 LSB | 0.011 LSB | 0.023 LSB | met |
+| model_agreement, eight dc conversions | 1 LSB | model against extracted core | 0 LSB | 0 LSB | 0 LSB | met |
+| sv_model_agreement (stretch) | 1 LSB | SV model against extracted core | 0 LSB | 0 LSB | 0 LSB | met |
 | logic_bench_failures, logic_reset_unknowns | 0, 0 | RTL with the SV model | 0, 0 | | | met |
 | flow_route_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | routed controller, slow and fast Liberty | 0, 2.764 ns, 0.159 ns | | | met |
 
-The converter has also converted a sine on transistors (`make sine`, 2026-12-25, on the same
-drawn leaves, before the parameter run's bisection took a whole clock period). A coherent sine
-of 31 cycles in 64 conversions (484.4 kHz) at -0.5 dBFS, with every comparison's evaluation at
-`reltol=1e-4`, gives the SNDR of a sine fit on the transistors' codes and on the model's codes
-at the same sampling instants:
+The converter has also converted a sine on transistors (`make sine`, 2026-12-26, on the extracted
+core of commit c209692). A coherent sine of 31 cycles in 64 conversions (484.4 kHz) at
+-0.5 dBFS, with every comparison's evaluation at `reltol=1e-4`, gives the SNDR of a sine fit on
+the transistors' codes and on the model's codes at the same sampling instants:
 
 | Sine near Nyquist, 64 conversions | Netlist | tt | ss_cold |
 |---|---|---|---|
-| SNDR, sine fit on the transistors' codes | array, comparator, driver extracted | 61.17 dB | 61.62 dB |
-| SNDR, sine fit on the model's codes | model | 60.63 dB | 61.57 dB |
+| SNDR, sine fit on the transistors' codes | extracted core | 61.92 dB | 62.01 dB |
+| SNDR, sine fit on the model's codes | model | 60.33 dB | 61.57 dB |
 
-Sixty-four points give the SNDR to about half a dB, which is the scatter between the two. The
+Sixty-four points give the SNDR to about a dB, which is the scatter between the two. The
 model's input is the source's differential at the top switch's opening, while the bottom plates
-trail the source through 1 kohm and the input switch by 9.12 ns at tt and 10.85 ns at ss_cold, so
-individual codes differ by up to 14 and 16 LSB near Nyquist. A pure delay leaves the sine fit
+trail the source through 1 kohm and the input switch by 8.75 ns at tt and 10.30 ns at ss_cold, so
+individual codes differ by up to 13 and 16 LSB near Nyquist. A pure delay leaves the sine fit
 unchanged, and with the model's input taken that much earlier the codes agree within 1 LSB
-(the bench's own lines).
+(the bench's own lines). With the bootstraps and switches as schematics (`make sine` of
+2026-12-25) the trail was 9.12 and 10.85 ns and the transistors' SNDR 61.17 and 61.62 dB.
 
 The controller's power at 16 MHz, from the flow's routed netlist with the activity of 300
 simulated conversions at the typical Liberty, is 78.1 µW, so the macro takes 100.9 µW at ff_hot,
 where the model's SNDR is least (60.5 dB, ENOB 9.75). The Walden figure of merit there,
-P / (2^ENOB fs), is 117 fJ a conversion step, of which the analog part is 26.4 fJ.
+P / (2^ENOB fs), is 117 fJ a conversion step, of which the analog part is 26.5 fJ.
 The controller's 403 cells, taps included, are 3,256 µm² of cell area in a core of 8,175 µm²
 (the flow bench of the same run).
 
@@ -253,14 +254,17 @@ The project's own rows, from the same CI run:
 
 | Own row | Bound | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| controller outputs over the first 100 ns of dc_codes, wakeup and powerdown, summed | at most 0.1 V | array, comparator, driver extracted | 0 V | 0 V | 0 V |
-| least bootstrap charge at the second tracking after a wake from empty, against settled | at least 95 % | array, comparator, driver extracted | 99.73 % | 99.79 % | 99.61 % |
-| least distance of a threshold from its search window's end | at least 0.5 LSB | array, comparator, driver extracted | 3.91 LSB | 3.97 LSB | 3.97 LSB |
-| largest difference of the model's threshold from the transistors' over the weights bench's nine forced codes | at most 0.5 LSB | model against array, comparator, driver extracted | 0.069 LSB | 0.049 LSB | 0.058 LSB |
+| controller outputs over the first 100 ns of dc_codes, wakeup and powerdown, summed | at most 0.1 V | extracted core | 0 V | 0 V | 0 V |
+| least bootstrap charge at the second tracking after a wake from empty, against settled | at least 95 % | extracted core | 99.79 % | 99.83 % | 99.48 % |
+| least distance of a threshold from its search window's end | at least 0.5 LSB | extracted core | 3.91 LSB | 3.97 LSB | 3.97 LSB |
+| largest difference of the model's threshold from the transistors' over the weights bench's nine forced codes | at most 0.5 LSB | model against extracted core | 0.071 LSB | 0.051 LSB | 0.070 LSB |
 | settling of the group of 256 to 0.25 LSB, up and down, from empty bootstraps | at most 25 ns | driver extracted, 256 kit units | 12.0, 12.7 ns | 18.8, 20.0 ns | 8.2, 9.2 ns |
 | decision time at 0.5 mV differential, slower way (`signoff/kaistep_comparator.toml`) | at most 15 ns | comparator extracted, extracted array on its inputs | 8.59 ns | 12.04 ns | 6.79 ns |
 | settling of the group of 256, slower of up and down (`signoff/kaistep_driver.toml`) | at most 25 ns | driver extracted, 256 kit units | 12.7 ns | 20.0 ns | 9.2 ns |
 | largest ratio error of a group of the array against its nominal weight: P side, N side, the pair (`signoff/kaistep_dac.toml`) | at most 0.25 LSB | extracted array alone | 0.014, 0.013, 0.008 LSB | 0.011, 0.011, 0.007 LSB | 0.017, 0.016, 0.010 LSB |
+| least boosted gate drive V(GATE) - V(VIN) at the end of tracking, input at VREFM, VCM and VREFP (`signoff/kaistep_bootstrap.toml`) | at least 1.2 V | bootstrap extracted, ten switch transistors and their groups of kit units on GATE | 1.629 V | 1.482 V | 1.768 V |
+| largest on-resistance for VIN from VREFM to VREFP, gate 1.2 V above VIN (`signoff/kaistep_input_switch.toml`) | at most 1 kohm | input switch extracted | 502 ohm | 588 ohm | 445 ohm |
+| differential top-plate step as TOPSW falls, bottom plates at ±0.5 V differential (`signoff/kaistep_top_switch.toml`) | at most 977 µV | top switch extracted, extracted array on the plates | 0.096 µV | 0.049 µV | 0.157 µV |
 
 The comparator's decision-time bound is half the 31.25 ns evaluation phase, which leaves room
 for the controller's setup and for inputs far below 0.5 mV. The schematic took 6.0, 8.5 and 4.9
@@ -270,15 +274,31 @@ the CI run of f074460). The
 driver's bound leaves 6 ns of the 31.25 ns high phase for the controller's clock-to-output delay
 and margin, and the extracted driver settles as its schematic did (19.3 and 21.3 ns at ss_cold).
 
+The bootstrap's bound is the drive at which the input switch's row is taken. The schematic gave
+1.646, 1.499 and 1.785 V without its estimated wire loads, and the drawn cell's wiring on GATE (4.8
+fF with its met3 screen, against the 10 fF once estimated) takes 17 mV of it at each corner. The
+input switch's bound is the pin's own 1 kohm: a full-scale step must settle to a quarter of an LSB,
+7.6 time constants, in the 312.5 ns up to the sampling instant, which the pin (7 ns at ss_cold) and
+the switch into the group of 256 would meet up to 9.7 kohm, so at 1 kohm the source, not the
+switch, sets the tracking. The schematic gave 539, 616 and 486 ohm, and the extraction reads 4 to 9
+% lower. Magic writes the two fingers as two devices without the schematic's nrd and nrs, and the
+schematic without them gives 545 ohm at ss_cold against 588 ohm extracted; we did not trace the
+other 43 ohm. The top switch's bound is half an LSB, because the step adds to the comparator's
+offset. On the schematic, whose halves are identical, it came out at 0.098, 0.053 and 0.158 µV, all
+from the array's own asymmetry (the same deck with ideal equal 5.8 pF loads in place of the array
+gave 7e-9 µV at tt), and the drawn halves extract alike to the last digit, so the row reads the
+array and no asymmetry of the cell. The schematic figures of the three leaves are from `signoff sim
+--schematic` on their own benches (2026-12-26).
+
 The bound of the model's thresholds is half an LSB, because the dc inputs sit at mid-code, half
 an LSB from both of their transitions, so a model within it converts them to the transistors'
-codes. The parameter run's offset on nominal devices (-0.110, -0.090 and -0.071 LSB at tt,
+codes. The parameter run's offset on nominal devices (-0.112, -0.092 and -0.125 LSB at tt,
 ss_cold and ff_hot) and the weights bench's through the converter (-0.031, -0.031 and -0.094
 LSB) differ by at most 0.08 LSB.
 
 The eight dc conversions give codes 5, 100, 300, 511, 512, 700, 900 and 1018, each the ideal
 code, at every corner, and both models give the same codes. The first conversion after a wake
-from empty bootstrap capacitors is not valid (codes 255, 255 and 0 at tt, ss_cold and ff_hot,
+from empty bootstrap capacitors is not valid (codes 255, 511 and 0 at tt, ss_cold and ff_hot,
 against 900), so the first code after PD falls must be discarded; the second is exact. The
 weights bench runs the comparator's evaluation in cycle 14, the decision that its search reads,
 at `reltol=1e-4`, and the dc_codes and wakeup decks run whole at `reltol=1e-4`, because at the
@@ -288,10 +308,11 @@ transition were set by the simulator's tolerance'). The comparator noise is an e
 `.noise` of the integration stage at its mid-integration bias, because ngspice has no periodic
 noise analysis. The model bench takes it at the bench's own corner and temperature on nominal
 devices (0.219, 0.169 and 0.278 mV referred to the input at tt, ss_cold and ff_hot). The
-analog power at tt is 19.9 µW (VDDA 12.8 µW, references and VCM 7.1 µW), against 16.7 µW with
-the comparator and driver schematics and their estimated wire loads. We put most of the
-difference down to the twenty drivers' drawn wiring (69 fF a driver in the extraction, against
-11 fF of estimated loads).
+analog power at tt is 19.97 µW (VDDA 12.83 µW, references and VCM 7.14 µW), against 19.9 µW
+with the bootstraps and switches as schematics (the CI run of f074460) and 16.7 µW with the
+comparator and driver schematics too. We put most of the difference to the last figure down to
+the twenty drivers' drawn wiring (69 fF a driver in the extraction, against 11 fF of estimated
+loads).
 
 Each side of the extracted array is 5.82 pF at tt (7.00 pF at ss_cold, 4.79 pF at ff_hot, from
 the weights runs of the same CI run), of which each unit is about 11.4 fF including its own
@@ -303,9 +324,9 @@ share of each top plate's capacitance that samples the input. `doc/yield.md` siz
 `doc/design_review.rst` lists each review finding with its test or run.
 
 `signoff/pending`, which CI prints, lists what is not built or not met. Every row of the
-specification is met with the array, the comparator and the driver extracted. The bootstraps,
-the input switches and the top switch are not drawn yet, the noise-shaping mode and the macro
-are not built, and the parameter run's CPU time stays listed (below).
+specification is met with the whole analog core extracted. The noise-shaping mode, the
+controller's clock gating, the drawn analog level and the macro are not built, and the parameter
+run's CPU time stays listed (below).
 
 ## Use
 
@@ -352,52 +373,47 @@ controls, 12 result bits), because the Icarus shim of d_cosim drops ports wider 
 
 ## Bench wall times
 
-From the CI run of commit f074460 (2026-12-25), with up to eight runs side by side on 8 cores,
+From the CI run of commit c3912c6 (2026-12-26), with up to eight runs side by side on 8 cores,
 each run's time taken from the first and last files written in its folder. `bootstrap_start`,
-which CI does not run, is from `signoff sim` (2026-12-25), and the sine from `make sine`.
+which CI does not run, is from `signoff sim` (2026-12-26), and the sine from `make sine` of the
+same day.
 
 | Bench | Corner | Work | Wall time |
 |---|---|---|---|
-| dc_codes | each | 8 conversions at `reltol=1e-4`, the parameter run and both models | 7.6 to 7.9 min |
-| wakeup | each | 4 conversions after power-down at `reltol=1e-4` | 3.9 min |
-| powerdown | each | 2 µs with PD high | 47 to 50 s |
-| comparator_offset | tt | one of 30 samples, at `reltol=1e-5` | 34 to 44 s |
+| dc_codes | each | 8 conversions at `reltol=1e-4`, the parameter run and both models | 10.0 to 10.8 min |
+| wakeup | each | 4 conversions after power-down at `reltol=1e-4` | 5.2 to 5.3 min |
+| powerdown | each | 2 µs with PD high | 50 to 60 s |
+| comparator_offset | tt | one of 30 samples, at `reltol=1e-5` | 37 to 47 s |
 | comparator_noise | each | .noise at 85 °C | a few seconds |
-| model | each | one of 15 samples: the parameter run, the noise deck and a 4096-point record | 38 to 60 s |
-| weights | each | 58 test-mode conversions and the parameter run | 17.9 to 20.1 min (17.6 to 19.9 s of CPU time a conversion) |
-| driver_settling | each | 800 ns | 37 to 42 s |
+| model | each | one of 15 samples: the parameter run, the noise deck and a 4096-point record | 51 to 79 s |
+| weights | each | 58 test-mode conversions and the parameter run | 18.4 to 20.8 min (18.3 to 20.5 s of CPU time a conversion) |
+| driver_settling | each | 800 ns | 40 to 49 s |
 | logic | none | the logic bench and the reset test in Icarus | 1 s |
-| flow | none | the stock flow on one core, three report sessions | 2.1 min |
-| the drawn leaves' own configurations | all three | DRC, LVS, extraction and own rows of the array, the comparator and the driver, and the array's fault, one after another on one core | 3 min for the three |
-| bootstrap_start | ss_cold | sampling front end from empty bootstraps | 12 s |
-| sine | tt, ss_cold | 64 conversions with every comparison at `reltol=1e-4`, and the parameter run | 1,661 and 1,518 s of CPU time for the conversions |
+| flow | none | the stock flow on one core, three report sessions | 2.3 min |
+| the drawn leaves' own configurations | all six | DRC, LVS, extraction and own rows of each leaf, and the array's fault, one after another on one core | 4.2 min for the six |
+| bootstrap_start | ss_cold | sampling front end from empty bootstraps | 17 s |
+| sine | tt, ss_cold | 64 conversions with every comparison at `reltol=1e-4`, and the parameter run | 1,842 and 1,757 s of CPU time for the conversions |
 
-The CPU time of the dc_codes deck alone at tt (eight conversions and the lead-in, ngspice -b on
-the deck that `signoff sim` wrote, 2026-12-25, before this run) is:
+The CPU time of the dc_codes deck alone at tt (eight conversions and the lead-in, `ngspice -b`
+with one thread on the deck that `signoff sim` wrote, 2026-12-26) was 497 s with every leaf
+extracted and 486 s with the bootstraps, the input switches and the top switch as their
+schematics with their estimated wire loads, the two run side by side beside `make sine`. The
+three drawn leaves cost about 2 % more, 62 s a conversion against 61 s. The second of the two
+is the configuration that took 392 s on 2026-12-25, so this session's machine ran about a fifth
+slower than that one. The weights bench, which runs only its decisions at the tight tolerance,
+stays the long path.
 
-| Leaves | `reltol=1e-3` | `reltol=1e-4` |
-|---|---|---|
-| array extracted, comparator and driver schematics | 187 s, 23 s a conversion | 330 s, 41 s a conversion |
-| array, comparator and driver extracted | 247 s, 31 s a conversion | 392 s, 49 s a conversion |
+The parameter run took 38.5 to 77.7 s of CPU time in each of the 21 runs of dc_codes, the model
+bench and the weights bench in the CI run of c3912c6, against its budget of one core-minute, so
+the item stays in `signoff/pending`. The CI run of f074460 gave 37 to 58 s on the same kind of
+run, and alone at tt it took 38 s then, of which reading the models and the netlist is 11 to 17
+s (design notes, 'Parameter run cost more than a core-minute').
 
-The extracted comparator and driver cost about a third more CPU time a conversion, and the
-tighter tolerance about three quarters more with the schematics and three fifths more with the
-extraction. The weights bench, which runs only its decisions at the tight tolerance, stays the
-long path.
-
-The parameter run took 37 to 58 s of CPU time in each of the 21 runs of dc_codes, the model
-bench and the weights bench in the CI run of f074460, with its bisection now a whole clock
-period a comparison. Earlier CI runs gave up to 72 s on the same kind of run with the machine
-full, against its budget of one core-minute, so the item stays in `signoff/pending`. Alone at
-tt it took 38 s, of which reading the models and the netlist is 11 to 17 s (design notes,
-'Parameter run cost more than a core-minute').
-
-CI runs the four configurations in two lines, the converter's with eight jobs and the three
-drawn leaves' one after another on one core beside it. In the CI run of f074460, `make test`
-took 37.5 minutes (37 min 33 s) and 157.8 core-minutes of CPU time, as `.ci/run` prints them:
-the spec check 28.7 minutes, most of it the three weights runs, and the faults check 8.7
-minutes at its end. At that CPU time a machine of 2 cores would need about 80 minutes, inside
-CI's 120. A trial CI run of a3b2b04 on the same leaves, whose faults check failed (design notes, 'Parameter
-run read the drawn comparator before it had decided'), took 36.2 minutes. The CI run of fef469d
-(documents and `make` only after f074460) gave the same figure for every row in 32 min 27 s and
-138.8 core-minutes.
+CI runs the seven configurations in two lines, the converter's with eight jobs and the six drawn
+leaves' one after another on one core beside it. In the CI run of c3912c6, `make test` took 40.6
+minutes (40 min 33 s) and 180.3 core-minutes of CPU time, as `.ci/run` prints them: the spec
+check 31.1 minutes and the faults check 9.1 minutes at its end. The spec check is as long as it
+is because signoff starts the runs in the order of the specification's rows, so the three
+weights runs, the long path, start only after ten minutes. At that CPU time a machine of 2 cores
+would need about 90 minutes, inside CI's 120. The CI run of f074460, with the bootstraps and
+switches as schematics, took 37.5 minutes and 157.8 core-minutes.

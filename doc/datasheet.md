@@ -78,8 +78,8 @@ The characteristics below were simulated at three corners:
 
 ## Characteristics
 
-Every figure comes from the CI run of commit f074460 (`.ci/run` on a clean clone with an empty
-HOME, 2026-12-25), except where a row names another run. The netlist column says what was
+Every figure comes from the CI run of commit c3912c6 (`.ci/run` on a clean clone with an empty
+HOME, 2026-12-26), except where a row names another run. The netlist column says what was
 simulated: the whole converter on transistors with every analog leaf drawn and extracted
 (extracted core), the extracted comparator alone with
 the extracted array on its inputs (extracted comparator), or the behavioural model with the
@@ -92,29 +92,29 @@ parameters of a transistor run at the same corner and sample (model).
 | full scale | 2 V peak-to-peak differential | | | | |
 | dc code error, eight mid-code inputs | at most 2 LSB at tt, 3 LSB | extracted core | 0 LSB | 0 LSB | 0 LSB |
 | second code after PD falls against settled | at most 2 LSB | extracted core | 0 LSB | 0 LSB | 0 LSB |
-| first code after PD falls (input at code 900) | discarded | extracted core | 255 | 255 | 0 |
-| analog power at 1 MS/s | at most 40 µW at tt (25 µW stretch) | extracted core | 19.9 µW | 17.9 µW | 22.8 µW |
+| first code after PD falls (input at code 900) | discarded | extracted core | 255 | 511 | 0 |
+| analog power at 1 MS/s | at most 40 µW at tt (25 µW stretch) | extracted core | 20.0 µW | 17.9 µW | 22.8 µW |
 | controller power at 16 MHz | reported | routed controller, typical Liberty | 78.1 µW | | |
-| power-down current | at most 200 nA | extracted core | 0.87 nA | 0.46 nA | 7.78 nA |
+| power-down current | at most 200 nA | extracted core | 0.86 nA | 0.50 nA | 7.76 nA |
 | comparator offset, sigma of 30 mismatch samples | at most 6 mV | extracted comparator | 3.26 mV | 3.32 mV | 3.45 mV |
 | comparator noise at 85 °C, .noise estimate | at most 0.6 mV | extracted comparator | 0.240 mV | 0.219 mV | 0.254 mV |
 | comparator decision time at 0.5 mV differential | | extracted comparator | 8.59 ns | 12.04 ns | 6.79 ns |
 | SNDR at 499.76 kHz, -0.5 dBFS, least of five mismatch samples | at least 56 dB (59 dB stretch) | model | 60.8 dB | 61.0 dB | 60.5 dB |
-| SNDR at 484.4 kHz, -0.5 dBFS, sine fit on 64 conversions (`make sine`) | | extracted core | 61.2 dB | 61.6 dB | |
-| ENOB, least of five samples | | model | 9.80 | 9.85 | 9.75 |
-| INL and DNL by code density, worst of five samples | | model | INL -0.076 to +0.072, DNL -0.039 to +0.071 LSB | INL -0.079 to +0.073, DNL -0.030 to +0.065 LSB | INL -0.085 to +0.078, DNL -0.035 to +0.061 LSB |
-| MSB weights recovered through test mode against the extracted capacitances | within 0.3 LSB | extracted core | 0.041 LSB | 0.011 LSB | 0.040 LSB |
+| SNDR at 484.4 kHz, -0.5 dBFS, sine fit on 64 conversions (`make sine`) | | extracted core | 61.9 dB | 62.0 dB | |
+| ENOB, least of five samples | | model | 9.81 | 9.84 | 9.75 |
+| INL and DNL by code density, worst of five samples | | model | INL -0.096 to +0.090, DNL -0.044 to +0.046 LSB | INL -0.097 to +0.087, DNL -0.043 to +0.042 LSB | INL -0.103 to +0.098, DNL -0.049 to +0.048 LSB |
+| MSB weights recovered through test mode against the extracted capacitances | within 0.3 LSB | extracted core | 0.041 LSB | 0.011 LSB | 0.023 LSB |
 | model codes against the transistors', eight dc inputs | within 1 LSB | model | 0 LSB | 0 LSB | 0 LSB |
 | SV model codes against the transistors', eight dc inputs | within 1 LSB (stretch) | SV model | 0 LSB | 0 LSB | 0 LSB |
 | controller's self-checking bench, failed checks | 0 | RTL with the SV model | 0 | | |
 | controller's outputs unknown in the reset test | 0 | RTL | 0 | | |
 | controller routed: violations, setup and hold slack with 5 % derate | 0, at least 0 ns, at least 0 ns | routed controller, slow and fast Liberty | 0, 2.764 ns, 0.159 ns | | |
-| Walden figure of merit P / (2^ENOB fs), analog and controller | | model ENOB, extracted core and flow power | 110 fJ a step | 104 fJ a step | 117 fJ a step |
+| Walden figure of merit P / (2^ENOB fs), analog and controller | | model ENOB, extracted core and flow power | 110 fJ a step | 105 fJ a step | 117 fJ a step |
 
 The comparator offset at ss_cold and ff_hot is from `make offset-corners` (2026-12-25, on the
 same drawn comparator), because its row takes the 30 samples at tt only. The sine on
-transistors is from `make sine` (2026-12-25, on the same drawn leaves), and the model gives
-60.6 and 61.6 dB on the same 64 sampling instants. The controller's power is reported at the typical
+transistors is from `make sine` (2026-12-26, on the extracted core of commit c209692), and the
+model gives 60.3 and 61.6 dB on the same 64 sampling instants. The controller's power is reported at the typical
 Liberty, from the routed netlist's activity over 300 simulated conversions; the figure of merit
 uses it at every corner. The comparator noise is an estimate from `.noise` of the integration
 stage at its mid-integration bias, because ngspice has no periodic noise analysis, and the
@@ -133,7 +133,7 @@ parasitics are not in these figures.
 ![Spectrum](kaistep_spectrum.png)
 
 Figure 1. The model's spectrum near Nyquist at ff_hot, the corner of least SNDR, in its sample
-of least SNDR (65,536 points, `make linearity` on the parameters of the CI run of f074460).
+of least SNDR (65,536 points, `make linearity` on the parameters of the CI run of c3912c6).
 
 ![INL and DNL](kaistep_inl_dnl.png)
 
@@ -142,11 +142,11 @@ Figure 2. INL and DNL by code density at the same corner and sample.
 ![Codes after PD falls](kaistep_wakeup_codes.png)
 
 Figure 3. Codes of the four conversions after PD falls, from empty bootstrap capacitors, with
-the input at code 900 (wakeup bench of the CI run of f074460). The first is discarded.
+the input at code 900 (wakeup bench of the CI run of c3912c6). The first is discarded.
 
 ![Power](kaistep_power.png)
 
-Figure 4. Analog power at 1 MS/s by supply and reference (dc_codes of the CI run of f074460).
+Figure 4. Analog power at 1 MS/s by supply and reference (dc_codes of the CI run of c3912c6).
 
 ![DAC array](kaistep_dac_layout.png)
 

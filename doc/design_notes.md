@@ -471,3 +471,13 @@ Each failure met while building the converter, with its cause and its fix. Newes
 - Fix: the tap keeps 0.135 µm from the bottom edge. Copies side by side and mirrored about the
   bottom edge pass. Mirrored about the top edge the BOT straps would short, so the level above
   must not place them so.
+
+## Converter benches' time-outs were under three times their run time
+
+- Seen: in the CI run of c3912c6 dc_codes took 10.0 to 10.8 minutes against its time-out of 20,
+  and weights 18.4 to 20.8 minutes against 50. Neither timed out, but a machine half as fast, or
+  a CI run sharing one, would have stopped them.
+- Cause: the time-outs were set from the CI run of f074460 (7.9 and 20.1 minutes), and this
+  session's machine ran the same dc_codes deck about a fifth slower (486 s of CPU time against
+  392 s), on top of the 2 % that the three drawn leaves add.
+- Fix: dc_codes 35 minutes and weights 65, at least three times the slowest run of that CI run.
