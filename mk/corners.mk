@@ -12,7 +12,8 @@ COLD_CORNERS := ss_lowrc_cold,ff_highrc_cold,sf_lowv_cold,fs_lowv_cold
 # Every run goes ahead after a failure, and the target fails at the end.
 crossings: deps netlists rtl layout
 	@status=0; \
-	signoff sim $(CROSSINGS) bootstrap_start driver_settling wakeup --corner $(CROSSING_CORNERS) \
+	signoff sim $(CROSSINGS) bootstrap_start driver_settling wakeup bootstrap_drive input_switch_resistance \
+	  top_switch_residual --corner $(CROSSING_CORNERS) \
 	  -j $(JOBS) --out build/signoff/crossings-converter || status=1; \
 	signoff sim $(CROSSINGS) comparator_noise --corner $(COMPARATOR_CORNERS) \
 	  -j $(JOBS) --out build/signoff/crossings-noise || status=1; \

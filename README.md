@@ -70,7 +70,7 @@ column's top plates join on a met4 strap, the P straps on a met5 bus at the top 
 straps at the bottom edge. A met4 screen on VSSA covers the channels and reaches 10 µm past each
 met5 bus, and a met2 guard on VSSA runs between each channel and the next column. They keep
 every group's coupling to the other side's top plate under 0.08 fF (0.076 fF at most, printed
-by the weights runs of the CI run of f024804; design notes, 'Drawn array coupled each side's
+by the weights runs of the CI runs of f024804 and c3912c6; design notes, 'Drawn array coupled each side's
 bottom plates to the other top plate'). The cell is 172.05 µm x 146.06 µm (25,130 µm², the
 area figure of `signoff/kaistep_dac.toml` in the same run).
 
@@ -144,7 +144,7 @@ sources with 0.3 ns edges:
   The top-plate parasitic then divides out, as it does in the converter, and a wiring slip in
   kaistep_analog moves the weights.
 - The gain of a side is the sum of its steps over the bottom-plate swing (0.926 at tt, 0.938 at
-  ss_cold and 0.912 at ff_hot in the weights runs of the CI run of f074460).
+  ss_cold and 0.912 at ff_hot in the weights runs of the CI run of c3912c6).
 - The comparator's offset is found by a bisection on the held top plates, moved through two
   100 fF bench capacitors, and referred to the input by the gain. Each comparison takes a whole
   clock period, as in a conversion.

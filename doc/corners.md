@@ -2,8 +2,9 @@
 
 The locked corners (tt, ss_cold, ff_hot) move process, supply, temperature and the passives
 together. The crossings below pull them apart where the ranges allow it, and each block's
-shortest bench runs there once, outside CI. The converter's figures are from the extracted DAC
-array with the other blocks' schematics; the block benches run the blocks' schematics alone.
+shortest bench runs there once, outside CI. The runs of 2026-12-26 below are on the extracted
+core, every leaf drawn and extracted. The earlier runs further down had the extracted array with
+the other blocks' schematics, and their block benches ran the blocks' schematics alone.
 
 | Corner | Process | VDD (V) | Temp (°C) | res, cap |
 |---|---|---|---|---|
@@ -21,7 +22,52 @@ skewed corners keep typical passives because only the comparator runs there.
 The corners are in `corners/kaistep_crossings.toml`, which includes `signoff/kaistep.toml` and
 so runs the same benches and cells. `signoff validate` accepts it.
 
-## Crossing runs
+## Crossing runs on the extracted core
+
+Run: `make crossings JOBS=8` on 2026-12-26 (04:22 to 04:28 UTC, 24.4 core-minutes), from the
+working tree of commit c7edac5 with the three drawn leaves' own benches added to the target and
+to `corners/kaistep_crossings.toml`. Its out folders are build/signoff/crossings-converter,
+-noise, -offset and -noise-cold. It exited 0. A first call of the target stopped at once,
+because signoff refuses a deck that never uses {vdd} unless a row gives the reason, so the input
+switch's own row now stands in the crossings configuration too.
+
+| Bench | Figure | Row | Bound | ss_lowrc_cold | ff_lowv_hot | ff_highrc_cold | Met |
+|---|---|---|---|---|---|---|---|
+| bootstrap_start | boot_v_first (V) | | | 1.62 | 1.62 | 1.98 | |
+| bootstrap_start | track_error_mv | | | 0.0063 | 0.0069 | 0.0086 | |
+| bootstrap_start | gate_fall_ns | | | 0.85 | 0.65 | 0.46 | |
+| bootstrap_start | leak_na | | | 0.049 | 0.26 | 0.090 | |
+| driver_settling | settle_g256_up_ns | driver_msb_settling_up | at most 25 | 13.46 | 8.49 | 13.06 | yes |
+| driver_settling | settle_g256_dn_ns | driver_msb_settling_down | at most 25 | 14.26 | 13.13 | 9.90 | yes |
+| wakeup | codes 1 to 4 | | | 511, 900, 900, 900 | 0, 900, 900, 900 | 511, 900, 900, 900 | |
+| wakeup | code_error_lsb | wakeup_error | at most 2 LSB | 0 | 0 | 0 | yes |
+| wakeup | boot_charge_min_pct | wakeup_bootstrap_charge | at least 95 % | 99.64 | 99.57 | 99.96 | yes |
+| wakeup | start_control_sum_v | wakeup_start_quiet | at most 0.1 V | 0 | 0 | 0 | yes |
+| bootstrap_drive | vgs_min_v | (bootstrap_gate_drive) | at least 1.2 V | 1.449 | 1.442 | 1.813 | yes |
+| input_switch_resistance | ron_max_ohm | input_switch_on_resistance | at most 1000 ohm | 588 | 445 | 355 | yes |
+| top_switch_residual | residual_uv | (top_switch_residual) | at most 977 µV | 0.056 | 0.073 | 0.172 | yes |
+
+The rows in parentheses are the leaves' own, which their own configurations hold at the locked
+corners; here they are read against the same bounds. The least boosted drive is at the fast
+corner at low supply (1.442 V), where the capacitor charges to 1.62 V, not at the slow corner.
+The input switch's resistance depends on process and temperature alone, so ss_lowrc_cold and
+ff_lowv_hot repeat ss_cold and ff_hot.
+
+The comparator is the drawn one with both sides of the extracted array on its inputs, so its
+figures below replace those of the schematic further down.
+
+| Corner | noise_mv at 85 °C (at most 0.6 mV) | noise_mv at -20 °C | offset_mv, seeds 1 and 2 |
+|---|---|---|---|
+| ss_lowrc_cold | 0.232 | 0.167 | -1.364, -2.067 |
+| ff_lowv_hot | 0.249 | | -1.371, -2.075 |
+| ff_highrc_cold | 0.240 | 0.173 | -1.357, -2.080 |
+| sf_lowv_cold, sf_lowv_hot | 0.256 | 0.184 (cold) | -1.186, -1.900 and -1.189, -1.903 |
+| fs_lowv_cold, fs_lowv_hot | 0.225 | 0.164 (cold) | -1.190, -1.904 and -1.191, -1.907 |
+
+Every noise figure is met, with the integration nodes balanced within 1.1 mV. The two offset
+draws move by under 0.2 mV over every crossing.
+
+## Crossing runs on the extracted array
 
 Run: `make crossings JOBS=8` on 2026-12-25 (05:11 to 05:14 UTC, 11.5 core-minutes), from the
 working tree of commit 84f8309 with `benches/comparator_noise.sp` as committed after it. Its
@@ -189,3 +235,5 @@ since the extracted netlist orders its devices differently.
 - The comparator offset over 30 samples at the crossings, and `dc_codes`, `powerdown` and
   `weights` at the crossings, which are longer than each block's shortest bench.
 - The converter under mismatch at ff_hot and at the crossings.
+- The three newly drawn leaves' own benches at the skewed corners (sf and fs), where only the
+  comparator is crossed.
