@@ -10,12 +10,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kaistep.codes import ideal_code  # noqa: E402
 from kaistep.converter import ROOT, Converter  # noqa: E402
 
-# The array, the comparator and the driver are drawn, so their extractions stand in for their
-# schematics.
-LEAVES = [*(ROOT / "build/extracted" / f"{leaf}.spice" for leaf in ("kaistep_dac", "kaistep_comparator",
-                                                                    "kaistep_driver")),
-          *(ROOT / "build/xschem" / f"{leaf}.spice" for leaf in ("kaistep_bootstrap", "kaistep_input_switch",
-                                                                   "kaistep_top_switch"))]
+# Every leaf is drawn, so its extraction stands in for its schematic.
+LEAVES = [ROOT / "build/extracted" / f"{leaf}.spice"
+          for leaf in ("kaistep_dac", "kaistep_comparator", "kaistep_driver", "kaistep_bootstrap",
+                       "kaistep_input_switch", "kaistep_top_switch")]
 
 
 def main():

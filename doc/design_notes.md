@@ -481,3 +481,22 @@ Each failure met while building the converter, with its cause and its fix. Newes
   session's machine ran the same dc_codes deck about a fifth slower (486 s of CPU time against
   392 s), on top of the 2 % that the three drawn leaves add.
 - Fix: dc_codes 35 minutes and weights 65, at least three times the slowest run of that CI run.
+
+## Crossing target refused the input switch's deck
+
+- Seen: the first `make crossings` with the drawn leaves' own benches stopped before any run with
+  'the deck of bench input_switch_resistance never uses {vdd}'.
+- Cause: the switch has no supply, and signoff refuses such a deck unless a row reading it gives
+  the reason. The leaf's own configuration has that row, the crossings configuration had none.
+- Fix: the input switch's own row, with its reason, stands in `corners/kaistep_crossings.toml`
+  too. The target then exited 0.
+
+## One conversion of `make` ran on three schematics
+
+- Seen: reading `scripts/convert_once.py` after the CI run of c3912c6, its netlist still took the
+  bootstraps, the input switches and the top switch from their xschem netlists, although every
+  configuration simulated their extractions.
+- Cause: the script lists its leaves itself, and the list was not touched when the three were
+  drawn.
+- Fix: every leaf comes from `build/extracted`. One conversion of +300 mV at tt gave code 665,
+  the ideal code, in 64 s.
