@@ -205,6 +205,30 @@ undecided bit, is printed with the waveform facts as `converted = 0`, which fail
 The nominal run's settled code must equal the wake-up deck's own at the same corner, so the
 target also runs `wakeup` and the report compares them.
 
+Run: `make mismatch JOBS=8` on 2026-12-26 (04:34 to 04:45 UTC, 78.5 core-minutes), on the
+extracted core from the working tree of commit 4778abd, out folder
+build/signoff/crossings-mismatch. It exited 0.
+
+| Corner | Seed | Settled code | Shift (LSB) | Offset (LSB) | Every conversion converted | Wake-up deck, same seed |
+|---|---|---|---|---|---|---|
+| tt | nominal | 900 | 0 | -0.16 | yes | 900 |
+| tt | 1 | 901 | +1 | -0.47 | yes | 896 |
+| tt | 2 | 900 | 0 | +0.09 | yes | 901 |
+| tt | 3 | 902 | +2 | -1.66 | yes | 897 |
+| ss_cold | nominal | 900 | 0 | -0.03 | yes | 900 |
+| ss_cold | 1 | 901 | +1 | -0.72 | yes | 897 |
+| ss_cold | 2 | 900 | 0 | +0.09 | yes | 901 |
+| ss_cold | 3 | 901 | +1 | -1.47 | yes | 897 |
+
+Every seed converts, `mismatch_converts` and `mismatch_converts_nominal` are met, and the
+nominal settled code equals the wake-up deck's (900) at both corners. Each shift lies within
+half a code of the offset with its sign turned, so at this input the code still moves with the
+offset that the search measures. The second code after PD fell equalled the settled one in every
+draw (wakeup_error_lsb 0). The offsets are other draws than those of the run below, because
+the extracted leaves bring their devices in another netlist order.
+
+The earlier run on the extracted array with the other leaves' schematics:
+
 Run: `make mismatch JOBS=3` on 2026-12-25 (04:57 to 05:11 UTC), with the extracted array, out
 folder build/signoff/crossings-mismatch. It exited 0.
 
