@@ -223,7 +223,7 @@ build/signoff/crossings-mismatch. It exited 0.
 Every seed converts, `mismatch_converts` and `mismatch_converts_nominal` are met, and the
 nominal settled code equals the wake-up deck's (900) at both corners. Each shift lies within
 0.53 LSB of the offset with its sign turned, so at this input the code moves with the offset
-that the search measures, and the array's mismatch adds about half a code at most. The second code after PD fell equalled the settled one in every
+that the search measures. The second code after PD fell equalled the settled one in every
 draw (wakeup_error_lsb 0). The offsets are other draws than those of the run below, because
 the extracted leaves bring their devices in another netlist order.
 
