@@ -108,7 +108,7 @@ nets cross, which alone moved the offset on nominal devices from +0.16 mV to +0.
 gives +0.09 mV there and -0.47 mV at tt, against the schematic's -0.39 mV (the offset deck on
 nominal devices, run outside signoff on the extraction, 2026-12-25). The top switch's TOPP and
 TOPN extract alike to the last digit (0.217 fF each to VCM, 0.054 fF to its gate, no coupling to
-TOPSW or its buffers).
+TOPSW or its buffers, in the netlist of `make extract`, 2026-12-26).
 
 Copies abut as the analog level will place them. Drivers abut side by side the same way round or
 mirrored against the right edge; mirrored against the left edge the bootstrap capacitor comes
@@ -276,7 +276,8 @@ and margin, and the extracted driver settles as its schematic did (19.3 and 21.3
 
 The bootstrap's bound is the drive at which the input switch's row is taken. The schematic gave
 1.646, 1.499 and 1.785 V without its estimated wire loads, and the drawn cell's wiring on GATE (4.8
-fF with its met3 screen, against the 10 fF once estimated) takes 17 mV of it at each corner. The
+fF with its met3 screen in the netlist of `make extract`, 2026-12-26, against the 10 fF once
+estimated) takes 17 mV of it at each corner. The
 input switch's bound is the pin's own 1 kohm: a full-scale step must settle to a quarter of an LSB,
 7.6 time constants, in the 312.5 ns up to the sampling instant, which the pin (7 ns at ss_cold) and
 the switch into the group of 256 would meet up to 9.7 kohm, so at 1 kohm the source, not the

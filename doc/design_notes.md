@@ -500,3 +500,30 @@ Each failure met while building the converter, with its cause and its fix. Newes
   drawn.
 - Fix: every leaf comes from `build/extracted`. One conversion of +300 mV at tt gave code 665,
   the ideal code, in 64 s.
+
+## Bootstrap's gate screen came too close to the top-plate landing
+
+- Seen: with the met3 screen on VSSA added over the bootstrap's core, both DRC decks failed
+  once (m3.3cd in KLayout, met3.3d in Magic) at the capacitor's top-plate landing.
+- Cause: the screen is wider than 3 µm, so it must keep 0.4 µm from other met3, not 0.3 µm,
+  and it stopped 0.35 µm short of the landing.
+- Fix: the screen stops at y = 11.50 µm, 0.45 µm short of the landing and 2.45 µm short of
+  capm. The bootstrap's row moved from 1.484 to 1.482 V at ss_cold.
+
+## Drawn bootstrap and top switch failed small DRC rules
+
+- Seen: on the first drawings, Magic's full rules found li.1 and li.c1 slivers in the bootstrap
+  where the end columns' rail straps met the tap ends, and licon.9 and psdm.5a in the top
+  switch, where two poly contacts sat 0.215 µm from a 1.68 µm PMOS diffusion.
+- Cause: the bootstrap's VDDA tap and cap_top well ended short of the end columns, and the top
+  switch's logic tracks sat 0.02 µm too close to the PMOS row (a poly contact wants 0.235 µm
+  from P diffusion).
+- Fix: the tap and the well are wider, and the top switch's logic tracks moved up 0.05 µm. Both
+  pass Magic's full rules and the KLayout deck.
+
+## Input switch's row was refused for its missing supply
+
+- Seen: the first `signoff run signoff/kaistep_input_switch.toml` stopped with 'the deck of
+  bench input_switch_resistance never uses {vdd}'.
+- Cause: the switch has no supply of its own, and signoff wants a row over such a deck to say so.
+- Fix: the row carries its reason, as the array's row does.
