@@ -10,11 +10,6 @@ proc tap {type contact x0 x1 y0 y1} {
     rect mcon [expr {$x0 + 0.30}] $low [expr {$x1 - 0.30}] $high
 }
 
-# Vertical met2 from y0 to y1 at x
-proc riser {x y0 y1} {
-    rect metal2 [expr {$x - 0.13}] [expr {min($y0, $y1)}] [expr {$x + 0.13}] [expr {max($y0, $y1)}]
-}
-
 # GEOMETRY
 # Both rows share one channel of five levels. Its height comes from the core, where a gate
 # column holds an NMOS and a PMOS on different nets, whose contacts must sit two levels apart

@@ -16,11 +16,6 @@ proc chain {type x y width pitch reach items} {
     return $places
 }
 
-proc strap {x low high} {
-    rect mcon [expr {$x - 0.085}] $low [expr {$x + 0.085}] $high
-    rect metal1 [expr {$x - 0.16}] [expr {$low - 0.06}] [expr {$x + 0.16}] [expr {$high + 0.06}]
-}
-
 proc drop {x y} {
     # Both via pads stretch along x, so that drops stack 0.42 um apart.
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]

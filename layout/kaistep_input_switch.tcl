@@ -1,18 +1,9 @@
 source layout/paint.tcl
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    square via1 $x $y 0.13
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-}
+source layout/matrix.tcl
 
 # Met1 over the full length of a diffusion contact column, stitched by mcon all along it,
 # because 2 um of li alone would add tens of ohms.
-proc strap {x low high} {
+proc column_strap {x low high} {
     rect mcon [expr {$x - 0.085}] [expr {$low + 0.06}] [expr {$x + 0.085}] [expr {$high - 0.06}]
     rect metal1 [expr {$x - 0.115}] $low [expr {$x + 0.115}] $high
 }
@@ -55,7 +46,7 @@ square mcon $middle $gate_y 0.085
 
 # Source and drain straps
 foreach x [list [expr {$middle - $outer}] $middle [expr {$middle + $outer}]] {
-    strap $x $diff_low $diff_high
+    column_strap $x $diff_low $diff_high
 }
 foreach x [list [expr {$middle - $outer}] [expr {$middle + $outer}]] {
     rect metal1 [expr {$x - 0.115}] [lindex $vin_rail 0] [expr {$x + 0.115}] $diff_low

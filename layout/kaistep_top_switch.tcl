@@ -1,15 +1,6 @@
 source layout/paint.tcl
 source layout/matrix.tcl
 
-proc strap {x low high} {
-    rect mcon [expr {$x - 0.085}] $low [expr {$x + 0.085}] $high
-    rect metal1 [expr {$x - 0.16}] [expr {$low - 0.06}] [expr {$x + 0.16}] [expr {$high + 0.06}]
-}
-
-proc riser {x low high} {
-    rect metal2 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
-}
-
 # Tap strip along x at height y, of p (VSSA) or n (well) type, with li, mcon and met1.
 proc tap_rail {type x0 x1 y} {
     set diff [dict get {p psd n nsd} $type]

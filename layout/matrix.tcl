@@ -21,6 +21,17 @@ proc via2 {x y} {
     square metal3 $x $y 0.205
 }
 
+# Met1 over a diffusion contact column, stitched by mcon from low to high
+proc strap {x low high} {
+    rect mcon [expr {$x - 0.085}] $low [expr {$x + 0.085}] $high
+    rect metal1 [expr {$x - 0.16}] [expr {$low - 0.06}] [expr {$x + 0.16}] [expr {$high + 0.06}]
+}
+
+# Met2 from y0 to y1 at x, either way up
+proc riser {x y0 y1} {
+    rect metal2 [expr {$x - 0.13}] [expr {min($y0, $y1)}] [expr {$x + 0.13}] [expr {max($y0, $y1)}]
+}
+
 proc poly_contact {x y} {
     rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
     square pc $x $y 0.085
