@@ -417,4 +417,8 @@ check 31.1 minutes and the faults check 9.1 minutes at its end. The spec check i
 is because signoff starts the runs in the order of the specification's rows, so the three
 weights runs, the long path, start only after ten minutes. At that CPU time a machine of 2 cores
 would need about 90 minutes, inside CI's 120. The CI run of f074460, with the bootstraps and
-switches as schematics, took 37.5 minutes and 157.8 core-minutes.
+switches as schematics, took 37.5 minutes and 157.8 core-minutes. The CI run of abd624d (the
+layout scripts' shared procedures, with every GDS unchanged, and documents) gave the same figure
+for every row of all seven configurations in 43 min 47 s and 194.1 core-minutes, on the same
+machine, with its parameter runs at 44.1 to 86.1 s, so the margin to CI's 45 minutes and 200
+core-minutes is thin when the machine runs slow.
